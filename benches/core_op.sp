@@ -1,0 +1,206 @@
+core operating point, open-loop gain, input capacitance and trim transfer
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vdd_core vdd_core 0 {vdd}
+vdd_probe vdd_probe 0 {vdd}
+iref vdd iref 2u
+xbias iref vbn 0 bias
+
+* REFERENCE AND GAIN STIMULUS
+vref ref 0 0.53
+vgain ref inp_drive dc 0 ac 0
+rinp inp_drive inp 1k
+
+* OUTPUT SERVO
+* INN follows OUT through a 1e9 H choke into 1 F, so the DC point sits at vtarget while the loop
+* is open above a few uHz. It tracks ref rather than inp to keep the gain stimulus off INN.
+vtarget target 0 1.45
+lservo out servo 1e9
+cservo servo 0 1
+bservo inn_drive 0 v = v(ref) + v(servo) - v(target)
+rinn inn_drive inn 1k
+
+* TRIM CODE
+* vcode is the signed code; the bit sources decode it for the DC sweep over all 63 codes
+vcode code 0 0
+btrim5 trim5_drive 0 v = v(vdd)*u(v(code) - 0.5)
+btrim4 trim4_drive 0 v = v(vdd)*(floor((abs(v(code)) + 0.25)/16) - 2*floor((abs(v(code)) + 0.25)/32))
+btrim3 trim3_drive 0 v = v(vdd)*(floor((abs(v(code)) + 0.25)/8) - 2*floor((abs(v(code)) + 0.25)/16))
+btrim2 trim2_drive 0 v = v(vdd)*(floor((abs(v(code)) + 0.25)/4) - 2*floor((abs(v(code)) + 0.25)/8))
+btrim1 trim1_drive 0 v = v(vdd)*(floor((abs(v(code)) + 0.25)/2) - 2*floor((abs(v(code)) + 0.25)/4))
+btrim0 trim0_drive 0 v = v(vdd)*(floor(abs(v(code)) + 0.25) - 2*floor((abs(v(code)) + 0.25)/2))
+rtrim5 trim5_drive trim5 1k
+rtrim4 trim4_drive trim4 1k
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+
+* DEVICE UNDER TEST
+xcore inp inn out vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd_core 0 core
+
+* CAPACITANCE PROBE
+* a second core whose pins copy the first one's operating point, with AC drive only on its own pins
+eprobe_inp probe_inp 0 inp 0 1
+eprobe_inn probe_inn_drive 0 inn 0 1
+vprobe_inn probe_inn_drive probe_inn dc 0 ac 0
+eprobe_out probe_out_drive 0 out 0 1
+vprobe_out probe_out_drive probe_out dc 0 ac 0
+xprobe probe_inp probe_inn probe_out vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd_probe 0 core
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(out) v(vdd) v(xcore.tail) v(xcore.diode) i(vdd_core) i(vprobe_inn)
+save @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm]
+save @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
+save @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm2b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[gm]
+save @m.xcore.xm4a.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm4b.msky130_fd_pr__pfet_01v8[id] @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xsink0_0.msky130_fd_pr__nfet_01v8[id]
+
+* TOP OF THE SWING
+alter vtarget dc = 1.51
+op
+let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
+let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_m2 = @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_m3 = -(@m.xcore.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[id])
+let i_m4 = -(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm4b.msky130_fd_pr__pfet_01v8[id])
+let gm1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm3 = @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[gm]
+let gm_id_pair = gm1/i_m1
+let gm_id_mirror = gm3/i_m3
+let gm3_gm1 = gm3/gm1
+let v_tail = v(xcore.tail)
+let vgs1 = v(inp) - v(xcore.tail)
+let v_diode = v(xcore.diode)
+let i_tail_ua = i_tail*1e6
+let i_m1_ua = i_m1*1e6
+let i_m2_ua = i_m2*1e6
+let i_m3_ua = i_m3*1e6
+let i_m4_ua = i_m4*1e6
+let gm1_us = gm1*1e6
+echo "i_tail_top_ua = $&i_tail_ua"
+echo "i_m1_top_ua = $&i_m1_ua"
+echo "i_m2_top_ua = $&i_m2_ua"
+echo "i_m3_top_ua = $&i_m3_ua"
+echo "i_m4_top_ua = $&i_m4_ua"
+echo "gm1_top_us = $&gm1_us"
+echo "gm_id_pair_top = $&gm_id_pair"
+echo "gm_id_mirror_top = $&gm_id_mirror"
+echo "gm3_gm1_top = $&gm3_gm1"
+echo "vgs1_top = $&vgs1"
+echo "v_tail_top = $&v_tail"
+echo "v_diode_top = $&v_diode"
+echo "v_out_top = $&v(out)"
+let vsd4 = v(vdd) - v(out)
+echo "vsd4_top = $&vsd4"
+let idd_core_ua = -i(vdd_core)*1e6
+echo "idd_core_ua = $&idd_core_ua"
+
+* gain
+alter @vgain[acmag] = 1
+ac lin 1 1 1
+let gain_db = vdb(out)
+echo "gain_top_db = $&gain_db"
+alter @vgain[acmag] = 0
+
+* Cgd2 with INN held, then Cp with INN and OUT moving together
+alter @vprobe_out[acmag] = 1
+ac lin 1 100k 100k
+let cgd2_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
+echo "cgd2_top_ff = $&cgd2_ff"
+alter @vprobe_inn[acmag] = 1
+ac lin 1 100k 100k
+let cp_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
+echo "cp_top_ff = $&cp_ff"
+alter @vprobe_out[acmag] = 0
+alter @vprobe_inn[acmag] = 0
+
+* BOTTOM OF THE SWING
+alter vtarget dc = 0.39
+op
+let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
+let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_m2 = @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_m3 = -(@m.xcore.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[id])
+let i_m4 = -(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm4b.msky130_fd_pr__pfet_01v8[id])
+let gm1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm3 = @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[gm]
+let gm_id_pair = gm1/i_m1
+let gm_id_mirror = gm3/i_m3
+let gm3_gm1 = gm3/gm1
+let v_tail = v(xcore.tail)
+let vgs1 = v(inp) - v(xcore.tail)
+let v_diode = v(xcore.diode)
+let i_tail_ua = i_tail*1e6
+let i_m1_ua = i_m1*1e6
+let i_m2_ua = i_m2*1e6
+let i_m3_ua = i_m3*1e6
+let i_m4_ua = i_m4*1e6
+let gm1_us = gm1*1e6
+echo "i_tail_bottom_ua = $&i_tail_ua"
+echo "i_m1_bottom_ua = $&i_m1_ua"
+echo "i_m2_bottom_ua = $&i_m2_ua"
+echo "i_m3_bottom_ua = $&i_m3_ua"
+echo "i_m4_bottom_ua = $&i_m4_ua"
+echo "gm1_bottom_us = $&gm1_us"
+echo "gm_id_pair_bottom = $&gm_id_pair"
+echo "gm_id_mirror_bottom = $&gm_id_mirror"
+echo "gm3_gm1_bottom = $&gm3_gm1"
+echo "vgs1_bottom = $&vgs1"
+echo "v_tail_bottom = $&v_tail"
+echo "v_diode_bottom = $&v_diode"
+echo "v_out_bottom = $&v(out)"
+let vds2 = v(out) - v(xcore.tail)
+echo "vds2_bottom = $&vds2"
+
+* gain
+alter @vgain[acmag] = 1
+ac lin 1 1 1
+let gain_db = vdb(out)
+echo "gain_bottom_db = $&gain_db"
+alter @vgain[acmag] = 0
+
+* Cgd2 with INN held, then Cp with INN and OUT moving together
+alter @vprobe_out[acmag] = 1
+ac lin 1 100k 100k
+let cgd2_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
+echo "cgd2_bottom_ff = $&cgd2_ff"
+alter @vprobe_inn[acmag] = 1
+ac lin 1 100k 100k
+let cp_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
+echo "cp_bottom_ff = $&cp_ff"
+alter @vprobe_out[acmag] = 0
+alter @vprobe_inn[acmag] = 0
+
+* TRIM TRANSFER AT THE DARK LEVEL
+alter vtarget dc = 1.45
+dc vcode -31 31 1
+let vos_mv = (v(inn) - v(inp))*1e3
+let shift_mv = vos_mv - vos_mv[31]
+let lsb_na = @m.xcore.xsink0_0.msky130_fd_pr__nfet_01v8[id][62]*1e9
+let shift_p1_mv = shift_mv[32]
+let shift_m1_mv = shift_mv[30]
+let shift_p31_mv = shift_mv[62]
+let shift_m31_mv = shift_mv[0]
+let steps_mv = abs(vos_mv[1,62] - vos_mv[0,61])
+let step_max_mv = vecmax(steps_mv)
+let step_min_mv = vecmin(steps_mv)
+let step_max_col_mv = step_max_mv*1.55
+let range_up_col_mv = shift_p31_mv*1.55
+let range_down_col_mv = -shift_m31_mv*1.55
+echo "lsb_na = $&lsb_na"
+echo "trim_shift_p1_mv = $&shift_p1_mv"
+echo "trim_shift_m1_mv = $&shift_m1_mv"
+echo "trim_shift_p31_mv = $&shift_p31_mv"
+echo "trim_shift_m31_mv = $&shift_m31_mv"
+echo "trim_step_max_mv = $&step_max_mv"
+echo "trim_step_min_mv = $&step_min_mv"
+echo "trim_step_max_col_mv = $&step_max_col_mv"
+echo "trim_range_up_col_mv = $&range_up_col_mv"
+echo "trim_range_down_col_mv = $&range_down_col_mv"
+.endc
+.end

@@ -1,0 +1,7 @@
+Rowmend offset: dark readout at code 0, COL held at VREF
+.include rig/supplies.spice
+.include rig/trim_static.spice
+.include rig/dark_test.spice
+.include rig/dark_measure.spice
+.param code=0
+.end

@@ -1,0 +1,17 @@
+* SUPPLIES AND REFERENCES
+.param vref=0.53 vrefout=1.45 iref=2u edge=2n
+vdd vdd_source 0 {vdd}
+rdd vdd_source vdd 0.5
+vss vss 0 0
+iref vdd iref {iref}
+vref vref_source 0 {vref}
+rref vref_source vref 100
+vrefout vrefout_source 0 {vrefout}
+rrefout vrefout_source vrefout 100
+
+* NEXT STAGE
+cnext out vss 0.5p
+
+* COLUMN
+xcolumn vdd vss vref vrefout iref rst sel phi1x phi1o test trim5 trim4 trim3 trim2 trim1 trim0 out pd column
+.include ../../cells/column.spice

@@ -1,0 +1,12 @@
+.subckt colload COL VBN VSS
+
+* SINK
+xsink1 COL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsink2 COL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* OTHER ROWS
+xrows COL VSS ROWS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1023
+
+* WIRE ESTIMATE
+cwire_col COL VSS 1.6p
+.ends colload

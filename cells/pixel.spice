@@ -1,0 +1,19 @@
+.subckt pixel COL RST SEL PD VDD VSS
+
+* RESET
+* soft reset with RST at VDD, so PD rises to about VDD - Vth and then creeps in weak inversion
+xreset VDD RST PD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* FOLLOWER
+xfollower VDD PD SOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SELECT
+xselect COL SEL SOURCE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PHOTODIODE
+xphotodiode VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=5.29 perim=9.2
+
+* WIRE ESTIMATES
+cwire_pd PD VSS 0.3f
+cwire_source SOURCE VSS 0.2f
+.ends pixel

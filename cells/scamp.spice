@@ -1,0 +1,37 @@
+.subckt scamp COL OUT VREF VREFOUT PHI1X PHI1O TEST VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+xnet COL X OUT VREF VREFOUT PHI1X PHI1O TEST VDD VSS scnet
+xcore VREF X OUT VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS core
+.ends scamp
+
+* The switched-capacitor network is a subcircuit of its own, so that the loop bench can break the loop at OUT.
+.subckt scnet COL X OUT VREF VREFOUT PHI1X PHI1O TEST VDD VSS
+
+* SAMPLING CAPACITOR
+* Four 200 fF units (w = l = 9.85 um) and one piece for Cgd2 and the X to OUT wire, so Cs = 4 Cf'.
+* Bottom plates (c1) face COL, a driven node, to keep their parasitic out of the ratio.
+xcs1 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcs2 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcs3 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcs4 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcs5 X COL sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+
+* FEEDBACK CAPACITOR
+xcf X OUT sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* RESET SWITCHES
+* SX is minimum length and narrow, because its channel charge lands on X and is multiplied by 6 at OUT
+xsx X PHI1X VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* SO passes VREFOUT (1.45 V), which an nfet cannot, so it is a pfet driven by an inverter
+xso OUT PHI1O_B VREFOUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsoinvn PHI1O_B PHI1O VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsoinvp PHI1O_B PHI1O VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TEST SWITCH
+* holds COL at VREF during the trim search, with SEL low, so that no pixel leakage is trimmed out
+xtest COL TEST VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE ESTIMATES
+cwire_x X VSS 5f
+cwire_xout X OUT 2f
+cwire_out OUT VSS 10f
+.ends scnet

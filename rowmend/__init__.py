@@ -1,0 +1,1 @@
+"""Rowmend: trim search, measurements and model of a trimmed column readout."""

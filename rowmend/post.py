@@ -1,0 +1,102 @@
+"""Post scripts of the step, loop and noise benches: they read what the deck wrote in its run folder and print figures."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import loop, measure, spice
+
+
+def columns(path, count):
+    """The columns of a wrdata file; wrdata repeats the scale before each vector, so a file of count vectors has 2 count columns."""
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number} is not a row of numbers") from None
+        if len(values) != 2 * count:
+            raise measure.MeasureError(f"{path}:{number} has {len(values)} columns, not {2 * count}")
+        rows.append(values)
+    if not rows:
+        raise measure.MeasureError(f"{path} is empty")
+    return [[row[index] for row in rows] for index in range(2 * count)]
+
+
+def logged(folder):
+    path = folder / "run.log"
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing")
+    return spice.values(path.read_text())
+
+
+def need(found, *names):
+    if missing := [name for name in names if name not in found]:
+        raise measure.MeasureError(f"the deck printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def step(folder):
+    """Gain and settling of OUT on the column's reset step, from step.txt (OUT and COL against time)."""
+    start, final, before = need(logged(folder), "step_start", "step_final", "before")
+    times, out, _, col = columns(folder / "step.txt", 2)
+    sample = start - 20e-9
+    out_step = measure.value_at(times, out, final) - measure.value_at(times, out, sample)
+    col_step = measure.value_at(times, col, final) - measure.value_at(times, col, sample)
+    gain = -measure.gain(out_step, col_step)
+    settle = measure.settling_time(times, out, start, final)
+    return {"gain": gain, "settle_us": settle * 1e6, "col_step_mv": col_step * 1e3, "out_step_mv": out_step * 1e3}
+
+
+def loop_margin(folder, names=("dark", "bright")):
+    """The smaller phase margin of the amplify phase's loop at the dark and the bright level, from Tian's two injections."""
+    figures = {}
+    for name in names:
+        frequency, drive_real, _, drive_imag, _, load_real, _, load_imag, _, current_real, _, current_imag = \
+            columns(folder / f"loop_{name}.txt", 6)
+        drive = [complex(a, b) for a, b in zip(drive_real, drive_imag)]
+        load = [complex(a, b) for a, b in zip(load_real, load_imag)]
+        current = [complex(a, b) for a, b in zip(current_real, current_imag)]
+        ugf, margin = loop.phase_margin(frequency, loop.tian(drive, load, current))
+        figures[f"ugf_{name}_mhz"] = ugf / 1e6
+        figures[f"phase_margin_{name}_deg"] = margin
+        figures[f"dc_loop_gain_{name}_db"] = 20 * math.log10(abs(loop.tian(drive[:1], load[:1], current[:1])[0]))
+    figures["phase_margin_deg"] = min(figures[f"phase_margin_{name}_deg"] for name in names)
+    return figures
+
+
+def noise(folder, nominal_gain=4.0, low=30.0, high=1e9):
+    """Noise at the column: the amplify phase's output noise over the gain, and the reset sampled on X."""
+    found = logged(folder)
+    temperature, noise_gain = need(found, "temperature", "noise_gain")
+    frequency, amplify = columns(folder / "noise_amplify.txt", 1)
+    reset_frequency, reset = columns(folder / "noise_reset.txt", 1)
+    output = measure.integrated_noise(frequency, amplify, low, high)
+    sampled_x = measure.integrated_noise(reset_frequency, reset, reset_frequency[0], reset_frequency[-1])
+    sampled = sampled_x * noise_gain / nominal_gain
+    total = measure.column_noise(output, nominal_gain, sampled)
+    return {"noise_uv": total * 1e6, "amplify_uv": output / nominal_gain * 1e6, "reset_uv": sampled * 1e6,
+            "reset_x_uv": sampled_x * 1e6, "temperature_used": temperature}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("step", "loop", "noise"):
+        raise SystemExit("usage: python3 -m rowmend.post step|loop|noise")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = {"step": step, "loop": loop_margin, "noise": noise}[argv[0]](folder)
+    except (measure.MeasureError, spice.SpiceError) as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

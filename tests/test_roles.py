@@ -1,0 +1,46 @@
+from pathlib import Path
+
+import pytest
+
+from rowmend.roles import RoleError, area_average, roles
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_schematic_roles_by_nets():
+    found = roles((CASES / "core_schematic.spice").read_text())
+    assert [d.name for d in found["pair_inp"]] == ["xm1"]
+    assert [d.name for d in found["pair_inn"]] == ["xm2"]
+    assert [d.name for d in found["load_diode"]] == ["xm3"]
+    assert [d.name for d in found["load_out"]] == ["xm4"]
+    assert found["load_diode"][0].length == pytest.approx(10)
+
+
+def test_fingers_are_found_and_averaged_by_area():
+    found = roles((CASES / "core_fingers.spice").read_text())
+    assert [d.name for d in found["pair_inp"]] == ["x0", "x2"]
+    assert [d.name for d in found["pair_inn"]] == ["x1", "x3"]
+    assert [d.name for d in found["load_diode"]] == ["x4", "x6"]
+    assert [d.name for d in found["load_out"]] == ["x5", "x7"]
+    shifts = {"x0": 4e-3, "x2": -4e-3}
+    assert area_average(shifts, found["pair_inp"]) == pytest.approx((4e-3 * 25 - 4e-3 * 75) / 100)
+    reversed_shifts = {"x0": -4e-3, "x2": 4e-3}
+    assert area_average(reversed_shifts, found["pair_inp"]) == pytest.approx(2e-3)
+
+
+def test_an_unmapped_role_fails():
+    with pytest.raises(RoleError, match="load_diode, load_out"):
+        roles((CASES / "core_no_mirror.spice").read_text())
+
+
+def test_a_missing_cell_or_value_fails():
+    with pytest.raises(RoleError, match="no subcircuit core"):
+        roles("* empty\n")
+    found = roles((CASES / "core_schematic.spice").read_text())
+    with pytest.raises(RoleError, match="xm1"):
+        area_average({}, found["pair_inp"])
+
+
+def test_a_device_without_sizes_fails():
+    with pytest.raises(RoleError, match="no w or l"):
+        roles(".subckt core INP INN OUT\nxm1 d INP t 0 sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
