@@ -8,14 +8,15 @@ iref vdd iref 2u
 xbias iref vbn 0 bias
 
 * REFERENCE AND GAIN STIMULUS
-vref ref 0 0.53
+.param vrefp=0.66
+vref ref 0 {vrefp}
 vgain ref inp_drive dc 0 ac 0
 rinp inp_drive inp 1k
 
 * OUTPUT SERVO
 * INN follows OUT through a 1e9 H choke into 1 F, so the DC point sits at vtarget while the loop
 * is open above a few uHz. It tracks ref rather than inp to keep the gain stimulus off INN.
-vtarget target 0 1.45
+vtarget target 0 1.42
 lservo out servo 1e9
 cservo servo 0 1
 bservo inn_drive 0 v = v(ref) + v(servo) - v(target)
@@ -61,7 +62,7 @@ save @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail3.msky130_fd_pr_
 save @m.xcore.xsink0_0.msky130_fd_pr__nfet_01v8[id]
 
 * TOP OF THE SWING
-alter vtarget dc = 1.51
+alter vtarget dc = 1.49
 op
 let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
 let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -120,7 +121,7 @@ alter @vprobe_out[acmag] = 0
 alter @vprobe_inn[acmag] = 0
 
 * BOTTOM OF THE SWING
-alter vtarget dc = 0.39
+alter vtarget dc = 0.35
 op
 let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
 let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -177,7 +178,7 @@ alter @vprobe_out[acmag] = 0
 alter @vprobe_inn[acmag] = 0
 
 * TRIM TRANSFER AT THE DARK LEVEL
-alter vtarget dc = 1.45
+alter vtarget dc = 1.42
 dc vcode -31 31 1
 let vos_mv = (v(inn) - v(inp))*1e3
 let shift_mv = vos_mv - vos_mv[31]
@@ -189,9 +190,6 @@ let shift_m31_mv = shift_mv[0]
 let steps_mv = abs(vos_mv[1,62] - vos_mv[0,61])
 let step_max_mv = vecmax(steps_mv)
 let step_min_mv = vecmin(steps_mv)
-let step_max_col_mv = step_max_mv*1.55
-let range_up_col_mv = shift_p31_mv*1.55
-let range_down_col_mv = -shift_m31_mv*1.55
 echo "lsb_na = $&lsb_na"
 echo "trim_shift_p1_mv = $&shift_p1_mv"
 echo "trim_shift_m1_mv = $&shift_m1_mv"
@@ -199,8 +197,5 @@ echo "trim_shift_p31_mv = $&shift_p31_mv"
 echo "trim_shift_m31_mv = $&shift_m31_mv"
 echo "trim_step_max_mv = $&step_max_mv"
 echo "trim_step_min_mv = $&step_min_mv"
-echo "trim_step_max_col_mv = $&step_max_col_mv"
-echo "trim_range_up_col_mv = $&range_up_col_mv"
-echo "trim_range_down_col_mv = $&range_down_col_mv"
 .endc
 .end

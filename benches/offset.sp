@@ -1,5 +1,6 @@
 Rowmend offset: dark readout at code 0, COL held at VREF
-.include rig/supplies.spice
+.include rig/supply.spice
+.include rig/column.spice
 .include rig/trim_static.spice
 .include rig/dark_test.spice
 .include rig/dark_measure.spice

@@ -1,11 +1,12 @@
 Rowmend trim: all 63 levels, one dark readout each
-.include rig/supplies.spice
+.include rig/supply.spice
+.include rig/column.spice
 .include rig/trim_static.spice
 .include rig/dark_test.spice
 
 .control
 set num_threads=1
-save out
+save out vrefout
 let levels = vector(64)
 let code = 0
 while code < 64
@@ -13,7 +14,8 @@ while code < 64
   reset
   tran 1n 2u
   meas tran out_dark avg v(out) from=1.9u to=2u
-  let const.levels[const.code] = (out_dark - 1.45) * 1000 / 4
+  meas tran reference avg v(vrefout) from=1.9u to=2u
+  let const.levels[const.code] = (out_dark - reference) * 1000 / 4
   let const.code = const.code + 1
 end
 
@@ -30,9 +32,9 @@ let signed[31] = levels[0]
 let zero_mismatch_mv = abs(levels[32] - levels[0])
 let range_up_mv = signed[62] - signed[31]
 let range_down_mv = signed[31] - signed[0]
-let steps = abs(signed[1:62] - signed[0:61])
+let steps = abs(signed[1,62] - signed[0,61])
 let step_mv = vecmax(steps)
-let step_min_mv = vecmin(signed[1:62] - signed[0:61])
+let step_min_mv = vecmin(signed[1,62] - signed[0,61])
 print range_up_mv range_down_mv step_mv step_min_mv zero_mismatch_mv
 .endc
 .end

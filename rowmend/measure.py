@@ -50,6 +50,29 @@ def settling_time(times, values, start, final_time, fraction=1e-3):
     return entered - start
 
 
+def tracking_settling_time(times, output, column, start, final_time, closed_gain, fraction=1e-3):
+    """Time from start until the output's error against the column stays within fraction times the output step.
+
+    The error is the output's distance from its final value less closed_gain times the column's own later drift,
+    so a column that keeps moving after its step (the photodiode's dark current) is followed, not counted.
+    """
+    times, output = _series(times, output)
+    _, column = _series(times, column)
+    if not times[0] <= start < final_time <= times[-1]:
+        raise MeasureError(f"the step at {start:g} s and its final value at {final_time:g} s must lie inside the waveform")
+    out_final, col_final = value_at(times, output, final_time), value_at(times, column, final_time)
+    band = abs(out_final - value_at(times, output, start)) * fraction
+    if band == 0:
+        raise MeasureError("the output makes no step, so it has no settling time")
+    entered = start
+    for moment, out, col in zip(times, output, column):
+        if start < moment <= final_time and abs(out - out_final - closed_gain * (col - col_final)) > band:
+            entered = moment
+    if entered >= final_time:
+        raise MeasureError("the output never settles before its final time")
+    return entered - start
+
+
 def gain(output_step, input_step):
     if not input_step or not all(map(math.isfinite, (output_step, input_step))):
         raise MeasureError(f"a gain needs a finite, non-zero input step (got {input_step!r} against {output_step!r})")

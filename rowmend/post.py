@@ -42,14 +42,17 @@ def need(found, *names):
 
 
 def step(folder):
-    """Gain and settling of OUT on the column's reset step, from step.txt (OUT and COL against time)."""
-    start, final, before = need(logged(folder), "step_start", "step_final", "before")
+    """Gain and settling of OUT on the column's reset step, from step.txt (OUT and COL against time).
+
+    The gain is taken 20 ns before the step and at the end of the record. OUT falls as COL rises.
+    """
+    start, final = need(logged(folder), "step_start", "step_final")
     times, out, _, col = columns(folder / "step.txt", 2)
     sample = start - 20e-9
     out_step = measure.value_at(times, out, final) - measure.value_at(times, out, sample)
     col_step = measure.value_at(times, col, final) - measure.value_at(times, col, sample)
     gain = -measure.gain(out_step, col_step)
-    settle = measure.settling_time(times, out, start, final)
+    settle = measure.tracking_settling_time(times, out, col, start, final, -gain)
     return {"gain": gain, "settle_us": settle * 1e6, "col_step_mv": col_step * 1e3, "out_step_mv": out_step * 1e3}
 
 

@@ -46,6 +46,34 @@ def test_a_garbled_waveform_is_refused(times, values):
         measure.settling_time(times, values, 0.1e-6, 0.9e-6)
 
 
+def drifting_column(tau, drift=-0.4e3, gain=-4.0):
+    """A column step of 0.25 V at 1 us that then droops at drift V/s, and an output that follows it with one pole."""
+    times, column = exponential(1e-12, step=0.25, base=0.4)
+    column = [value + (drift * (t - 1e-6) if t > 1e-6 else 0.0) for t, value in zip(times, column)]
+    output = [1.45 + gain * (value - 0.4) for value in column]
+    _, lag = exponential(tau, step=1.0, base=0.0)
+    output = [value + 1.0 - late if t > 1e-6 else value for t, value, late in zip(times, output, lag)]
+    return times, output, column
+
+
+def test_tracking_settling_follows_a_drifting_column():
+    times, output, column = drifting_column(100e-9)
+    settle = measure.tracking_settling_time(times, output, column, 1e-6, 4e-6, -4.0)
+    assert settle == pytest.approx(100e-9 * math.log(1000), rel=0.02)
+    assert measure.settling_time(times, output, 1e-6, 4e-6) > 2e-6
+
+
+def test_tracking_settling_with_the_wrong_sign_of_gain_sees_the_drift():
+    times, output, column = drifting_column(100e-9)
+    assert measure.tracking_settling_time(times, output, column, 1e-6, 4e-6, 4.0) > 2e-6
+
+
+def test_tracking_settling_refuses_a_column_of_another_length():
+    times, output, column = drifting_column(100e-9)
+    with pytest.raises(MeasureError):
+        measure.tracking_settling_time(times, output, column[:-1], 1e-6, 4e-6, -4.0)
+
+
 def test_gain_keeps_its_sign_and_size():
     assert measure.gain(-1.0, 0.25) == pytest.approx(-4.0)
     with pytest.raises(MeasureError):

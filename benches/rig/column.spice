@@ -1,7 +1,5 @@
-* SUPPLIES AND REFERENCES
-.param vref=0.53 vrefout=1.45 iref=2u edge=2n
-vdd vdd_source 0 {vdd}
-rdd vdd_source vdd 0.5
+* REFERENCES
+.param vref=0.66 vrefout=1.42 iref=2u edge=2n
 vss vss 0 0
 iref vdd iref {iref}
 vref vref_source 0 {vref}
