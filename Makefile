@@ -1,10 +1,34 @@
+PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: rtl
+.PHONY: setup rtl unit test signoff mismatch clean
+
+setup:
+	tools/setup.sh
 
 rtl: $(BUILD)/rtl/trim_ctrl.vvp
 
 $(BUILD)/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+# Every configuration runs whole; the limits files are included by them and are not run alone.
+signoff: rtl
+	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  signoff run $$config; \
+	done
+
+test: setup unit signoff
+
+mismatch: rtl
+	$(PYTHON) -m rowmend.mismatch
+
+clean:
+	rm -rf $(BUILD)

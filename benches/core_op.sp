@@ -60,6 +60,7 @@ save @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm3a.msky130_fd_pr__pfe
 save @m.xcore.xm4a.msky130_fd_pr__pfet_01v8[id] @m.xcore.xm4b.msky130_fd_pr__pfet_01v8[id] @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id]
 save @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
 save @m.xcore.xsink0_0.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xm4a.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * TOP OF THE SWING
 alter vtarget dc = 1.49
@@ -98,6 +99,13 @@ echo "v_diode_top = $&v_diode"
 echo "v_out_top = $&v(out)"
 let vsd4 = v(vdd) - v(out)
 echo "vsd4_top = $&vsd4"
+
+* HEADROOM AT THE TOP
+* Margins are drain-source voltage less the model's saturation voltage; a negative one means triode.
+let margin_top = vsd4 - abs(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_tail = v(xcore.tail) - @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin_top = $&margin_top"
+echo "margin_tail = $&margin_tail"
 let idd_core_ua = -i(vdd_core)*1e6
 echo "idd_core_ua = $&idd_core_ua"
 
@@ -157,6 +165,10 @@ echo "v_diode_bottom = $&v_diode"
 echo "v_out_bottom = $&v(out)"
 let vds2 = v(out) - v(xcore.tail)
 echo "vds2_bottom = $&vds2"
+
+* HEADROOM AT THE BOTTOM
+let margin_bottom = vds2 - @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin_bottom = $&margin_bottom"
 
 * gain
 alter @vgain[acmag] = 1

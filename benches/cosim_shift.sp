@@ -2,8 +2,8 @@ Trim register co-simulation: one code shifted in from power-up
 
 .param code=37
 
-.include trim_sequence.spice
-.include trim_logic.spice
+.include rig/trim_sequence.spice
+.include rig/trim_logic.spice
 
 * TRIM INPUT LOADS
 cload5 trim5 0 20f

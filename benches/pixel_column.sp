@@ -25,7 +25,7 @@ xload col vbn 0 colload
 * the resistor stands in for the closed loop's impedance at X, about (C_next + Cf)/(gm1 Cf)
 xcs col x sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 rx x vref 25k
-vref vref 0 0.53
+vref vref 0 0.66
 
 * COLUMN CAPACITANCE PROBE
 vprobe probe_col 0 dc 0.45 ac 1
@@ -77,7 +77,6 @@ let outside = abs(v(col) - col_reset) gt 0.25m
 let after = time gt 2400n
 let settle = vecmax(time * outside * after) - 2400.5n
 echo "light_na = $&light_used"
-wrdata /tmp/pixel_scratch/wave.txt v(col) v(pd)
 print light_used fall pd_dark pd_signal pd_pulse pd_reset col_signal col_reset col_before gain pd_cap idd settle
 .endc
 .end

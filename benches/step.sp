@@ -17,6 +17,7 @@ let light_second = 11e-9
 let step_first = 0
 let step_second = 0
 let light_step = 0
+let column_low = 0
 alterparam light = $&const.light_first
 reset
 tran 1n 3u
@@ -38,6 +39,16 @@ alterparam light = $&const.light_step
 reset
 tran 1n 3u
 wrdata step.txt v(out) v(xcolumn.col)
+
+* HEADROOM OF THE COLUMN
+* COL is lowest at the bright sample, where the sink must still be saturated. The sink's saturation
+* voltage is read at the operating point, because it hardly moves with its drain in weak inversion.
+meas tran column_low find v(xcolumn.col) at=1.15u
+let const.column_low = column_low
+save @m.xcolumn.xload.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+op
+let margin_column = const.column_low - @m.xcolumn.xload.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin_column = $&margin_column"
 .endc
 
 * WINDOW FOR THE POST SCRIPT
