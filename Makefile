@@ -28,7 +28,9 @@ signoff: rtl
 test: setup unit signoff
 
 mismatch: rtl
-	$(PYTHON) -m rowmend.mismatch
+	signoff sim signoff/rowmend.toml mismatch --corner tt --samples 0 --out $(BUILD)/mismatch/nominal -j 1
+	signoff sim signoff/rowmend.toml mismatch --corner tt --samples 30 --out $(BUILD)/mismatch/dies -j 4
+	$(PYTHON) -m rowmend.mismatch --runs $(BUILD)/mismatch --doc doc
 
 clean:
 	rm -rf $(BUILD)

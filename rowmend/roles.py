@@ -97,12 +97,14 @@ def roles(text, cell="core"):
         if port not in ports:
             raise RoleError(f"the subcircuit {cell} has no port {port.upper()}")
     every = devices(lines)
-    pair = [device for device in every if device.model.startswith("nfet_01v8_lvt")]
-    found = {"pair_inp": [d for d in pair if d.gate == "inp"], "pair_inn": [d for d in pair if d.gate == "inn"]}
+    pair = [device for device in every if device.model.startswith("nfet_")]
+    found = {"pair_inp": [d for d in pair if d.gate == "inp"], "pair_inn": [d for d in pair if d.gate == "inn" and d.drain == "out"]}
     diodes = {device.drain for device in found["pair_inp"]}
     if len(diodes) > 1:
         raise RoleError(f"the devices gated by INP drain onto several nets: {sorted(diodes)}")
     diode = diodes.pop() if diodes else None
+    if diode == "out":
+        raise RoleError("the devices gated by INP drain onto OUT, so the core has no diode node")
     loads = [device for device in every if device.model.startswith("pfet_") and device.gate == diode]
     found["load_diode"] = [d for d in loads if d.drain == diode]
     found["load_out"] = [d for d in loads if d.drain == "out"]

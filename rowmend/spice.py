@@ -20,6 +20,8 @@ def values(text):
     """{name in lower case: last value} of the lines 'name = number' in a log. A measure that failed raises."""
     if failed := re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", text):
         raise SpiceError(f"the measure {' '.join(filter(None, failed[0]))} failed")
+    if failed := re.findall(r"(?im)^\s*([A-Za-z_]\w*)\s*=\s*failed\b", text):
+        raise SpiceError(f"the measure {failed[0]} failed")
     found = {}
     for line in text.split("\n"):
         if match := VALUE.match(line):

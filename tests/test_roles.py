@@ -44,3 +44,25 @@ def test_a_missing_cell_or_value_fails():
 def test_a_device_without_sizes_fails():
     with pytest.raises(RoleError, match="no w or l"):
         roles(".subckt core INP INN OUT\nxm1 d INP t 0 sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
+
+
+def test_the_current_core_maps_its_fingers():
+    found = roles((Path(__file__).parent.parent / "cells" / "core.spice").read_text())
+    assert [d.name for d in found["pair_inp"]] == ["xm1a", "xm1b", "xm1c", "xm1d"]
+    assert [d.name for d in found["pair_inn"]] == ["xm2a", "xm2b", "xm2c", "xm2d"]
+    assert [d.name for d in found["load_diode"]] == ["xm3a", "xm3b"]
+    assert [d.name for d in found["load_out"]] == ["xm4a", "xm4b"]
+    assert sum(d.area for d in found["pair_inp"]) == pytest.approx(96)
+    assert sum(d.area for d in found["load_out"]) == pytest.approx(400)
+
+
+def test_a_device_gated_by_inn_off_out_is_no_pair_device():
+    text = (CASES / "core_schematic.spice").read_text().replace(
+        ".ends", "xdummy tail INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58\n.ends")
+    assert [d.name for d in roles(text)["pair_inn"]] == ["xm2"]
+
+
+def test_a_pair_that_drains_onto_out_on_both_sides_fails():
+    text = (CASES / "core_schematic.spice").read_text().replace("xm1 diode INP", "xm1 OUT INP")
+    with pytest.raises(RoleError, match="no diode node"):
+        roles(text)
