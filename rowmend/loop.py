@@ -16,6 +16,8 @@ def tian(voltage_drive, voltage_load, probe_current):
     """
     if not len(voltage_drive) == len(voltage_load) == len(probe_current) or not voltage_drive:
         raise MeasureError("the injections must give the same number of points")
+    if not all(cmath.isfinite(value) for value in (*voltage_drive, *voltage_load, *probe_current)):
+        raise MeasureError("an injection holds a value that is not a finite number")
     gains = []
     for drive, load, current in zip(voltage_drive, voltage_load, probe_current):
         if load == 0 or current == 1:

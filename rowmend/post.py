@@ -56,27 +56,53 @@ def step(folder):
     return {"gain": gain, "settle_us": settle * 1e6, "col_step_mv": col_step * 1e3, "out_step_mv": out_step * 1e3}
 
 
+def check_operating_point(found, *names, limit_mv=10.0):
+    """Refuse a run whose operating-point errors, printed by the deck in mV, exceed limit_mv."""
+    for name, error in zip(names, need(found, *names)):
+        if not math.isfinite(error) or abs(error) > limit_mv:
+            raise measure.MeasureError(f"{name} is {error:g} mV, beyond {limit_mv:g} mV, so the small-signal analysis ran at the wrong level")
+
+
+def loop_gain(path):
+    """(frequencies, loop gains) from Tian's two injections, written as drive, load and current, each real then imaginary."""
+    data = columns(path, 6)
+    frequency = data[0]
+    if any(scale != frequency for scale in data[2::2]):
+        raise measure.MeasureError(f"{path} holds vectors of different sweeps")
+    drive_real, drive_imag, load_real, load_imag, current_real, current_imag = data[1::2]
+    drive = [complex(a, b) for a, b in zip(drive_real, drive_imag)]
+    load = [complex(a, b) for a, b in zip(load_real, load_imag)]
+    current = [complex(a, b) for a, b in zip(current_real, current_imag)]
+    return frequency, loop.tian(drive, load, current)
+
+
 def loop_margin(folder, names=("dark", "bright")):
-    """The smaller phase margin of the amplify phase's loop at the dark and the bright level, from Tian's two injections."""
+    """The smaller phase margin of the amplify phase's loop at the dark and the bright level.
+
+    The loop gain printed for each level is taken at the sweep's lowest frequency.
+    """
+    check_operating_point(logged(folder), *(f"out_op_error_{name}_mv" for name in names))
     figures = {}
     for name in names:
-        frequency, drive_real, _, drive_imag, _, load_real, _, load_imag, _, current_real, _, current_imag = \
-            columns(folder / f"loop_{name}.txt", 6)
-        drive = [complex(a, b) for a, b in zip(drive_real, drive_imag)]
-        load = [complex(a, b) for a, b in zip(load_real, load_imag)]
-        current = [complex(a, b) for a, b in zip(current_real, current_imag)]
-        ugf, margin = loop.phase_margin(frequency, loop.tian(drive, load, current))
+        frequency, gains = loop_gain(folder / f"loop_{name}.txt")
+        ugf, margin = loop.phase_margin(frequency, gains)
         figures[f"ugf_{name}_mhz"] = ugf / 1e6
         figures[f"phase_margin_{name}_deg"] = margin
-        figures[f"dc_loop_gain_{name}_db"] = 20 * math.log10(abs(loop.tian(drive[:1], load[:1], current[:1])[0]))
+        figures[f"loop_gain_{name}_db"] = 20 * math.log10(abs(gains[0]))
     figures["phase_margin_deg"] = min(figures[f"phase_margin_{name}_deg"] for name in names)
     return figures
 
 
 def noise(folder, nominal_gain=4.0, low=30.0, high=1e9):
-    """Noise at the column: the amplify phase's output noise over the gain, and the reset sampled on X."""
+    """Noise at the column, estimated from .noise: the amplify phase's output noise over the gain, and the reset sampled on X.
+
+    The reset part is the whole reset-phase noise on X times noise_gain, (Cs + Cf' + Cp)/Cf', over the nominal gain.
+    """
     found = logged(folder)
-    temperature, noise_gain = need(found, "temperature", "noise_gain")
+    check_operating_point(found, "col_op_error_mv", "out_op_error_mv")
+    noise_gain, = need(found, "noise_gain")
+    if not 1 < noise_gain < 100:
+        raise measure.MeasureError(f"noise_gain is {noise_gain:g}, not a charge gain from X to OUT")
     frequency, amplify = columns(folder / "noise_amplify.txt", 1)
     reset_frequency, reset = columns(folder / "noise_reset.txt", 1)
     output = measure.integrated_noise(frequency, amplify, low, high)
@@ -84,7 +110,7 @@ def noise(folder, nominal_gain=4.0, low=30.0, high=1e9):
     sampled = sampled_x * noise_gain / nominal_gain
     total = measure.column_noise(output, nominal_gain, sampled)
     return {"noise_uv": total * 1e6, "amplify_uv": output / nominal_gain * 1e6, "reset_uv": sampled * 1e6,
-            "reset_x_uv": sampled_x * 1e6, "temperature_used": temperature}
+            "reset_x_uv": sampled_x * 1e6}
 
 
 def main(argv):
