@@ -1,4 +1,4 @@
-Rowmend noise: noise at COL in the amplify phase at the dark level, an estimate from .noise
+Rowmend noise: noise at COL of a dark readout, an estimate from .noise
 .include rig/supply.spice
 .include rig/amplify_column.spice
 .include rig/trim_static.spice
@@ -83,6 +83,13 @@ alter vphi1o dc = $&const.supply
 noise v(x) vref dec 50 10 10g
 setplot previous
 wrdata noise_reset.txt onoise_spectrum
+
+* COLUMN NOISE AT THE SIGNAL SAMPLE
+* The signal sample freezes COL's noise on Cs, and the amplify phase sees it again at OUT. All of it is
+* counted, although the part below about 100 kHz is correlated with the amplify phase's own.
+noise v(col) vref dec 50 10 10g
+setplot previous
+wrdata noise_column.txt onoise_spectrum
 
 echo "noise_gain = $&const.noise_gain"
 .endc

@@ -94,9 +94,11 @@ def loop_margin(folder, names=("dark", "bright")):
 
 
 def noise(folder, nominal_gain=4.0, low=30.0, high=1e9):
-    """Noise at the column, estimated from .noise: the amplify phase's output noise over the gain, and the reset sampled on X.
+    """Noise at the column, estimated from .noise, with its three parts added as powers.
 
-    The reset part is the whole reset-phase noise on X times noise_gain, (Cs + Cf' + Cp)/Cf', over the nominal gain.
+    - amplify: the amplify phase's output noise from low to high, over the nominal gain
+    - reset: the whole reset-phase noise on X, times noise_gain ((Cs + Cf' + Cp)/Cf') over the nominal gain
+    - column: the whole reset-phase noise on COL, which the signal sample freezes on Cs
     """
     found = logged(folder)
     check_operating_point(found, "col_op_error_mv", "out_op_error_mv")
@@ -105,12 +107,14 @@ def noise(folder, nominal_gain=4.0, low=30.0, high=1e9):
         raise measure.MeasureError(f"noise_gain is {noise_gain:g}, not a charge gain from X to OUT")
     frequency, amplify = columns(folder / "noise_amplify.txt", 1)
     reset_frequency, reset = columns(folder / "noise_reset.txt", 1)
+    column_frequency, column = columns(folder / "noise_column.txt", 1)
     output = measure.integrated_noise(frequency, amplify, low, high)
     sampled_x = measure.integrated_noise(reset_frequency, reset, reset_frequency[0], reset_frequency[-1])
+    sampled_column = measure.integrated_noise(column_frequency, column, column_frequency[0], column_frequency[-1])
     sampled = sampled_x * noise_gain / nominal_gain
-    total = measure.column_noise(output, nominal_gain, sampled)
+    total = math.hypot(measure.column_noise(output, nominal_gain, sampled), sampled_column)
     return {"noise_uv": total * 1e6, "amplify_uv": output / nominal_gain * 1e6, "reset_uv": sampled * 1e6,
-            "reset_x_uv": sampled_x * 1e6}
+            "reset_x_uv": sampled_x * 1e6, "column_uv": sampled_column * 1e6}
 
 
 def main(argv):

@@ -17,11 +17,13 @@ def copy_case(name, folder):
 
 def test_white_noise_gives_the_known_column_noise():
     figures = post.noise(CASES / "noise_white")
-    # 40 nV/rtHz over 30 Hz to 1 GHz at OUT, over 4; 1 nV/rtHz over 10 GHz on X, times 6 over 4
+    # 40 nV/rtHz over 30 Hz to 1 GHz at OUT, over 4; 1 nV/rtHz over 10 GHz on X, times 6 over 4;
+    # 1.2 nV/rtHz over 10 GHz on COL
     assert figures["amplify_uv"] == pytest.approx(40e-3 * math.sqrt(1e9 - 30) / 4, rel=1e-9)
     assert figures["reset_x_uv"] == pytest.approx(100.0, rel=1e-6)
     assert figures["reset_uv"] == pytest.approx(150.0, rel=1e-6)
-    assert figures["noise_uv"] == pytest.approx(350.0, rel=1e-6)
+    assert figures["column_uv"] == pytest.approx(120.0, rel=1e-6)
+    assert figures["noise_uv"] == pytest.approx(370.0, rel=1e-6)
 
 
 def test_the_band_stops_at_one_gigahertz(tmp_path):
@@ -45,7 +47,7 @@ def test_a_garbled_spectrum_fails():
         post.noise(CASES / "noise_garbled")
 
 
-@pytest.mark.parametrize("missing", ["noise_reset.txt", "noise_amplify.txt", "run.log"])
+@pytest.mark.parametrize("missing", ["noise_reset.txt", "noise_amplify.txt", "noise_column.txt", "run.log"])
 def test_a_missing_file_fails(tmp_path, missing):
     folder = copy_case("noise_white", tmp_path)
     (folder / missing).unlink()
