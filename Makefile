@@ -20,10 +20,13 @@ unit:
 
 # SIGN-OFF
 # Every configuration runs whole; the limits files are included by them and are not run alone.
-signoff: rtl
+signoff: setup rtl
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config; \
+	  cat $(BUILD)/signoff/$$(basename $$config .toml)/spec/table.md; \
 	done
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
 
 test: setup unit signoff
 

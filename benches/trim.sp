@@ -36,5 +36,15 @@ let steps = abs(signed[1,62] - signed[0,61])
 let step_mv = vecmax(steps)
 let step_min_mv = vecmin(signed[1,62] - signed[0,61])
 print range_up_mv range_down_mv step_mv step_min_mv zero_mismatch_mv
+
+* TRANSFER FOR THE DATASHEET
+* Signed code (-31 to 31) and level in mV, without an equals sign, so that no figure is read from them.
+let index = 0
+while index < 63
+  let signed_code = index - 31
+  let level = signed[index]
+  echo "transfer $&signed_code $&level"
+  let index = index + 1
+end
 .endc
 .end

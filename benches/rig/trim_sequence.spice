@@ -13,7 +13,8 @@
 .param trim_bit0={code - 2*floor(code/2)}
 
 * SUPPLY RAMP
-vvdd vdd 0 pwl(0 0 {t_power} {vdd})
+vvdd vdd_source 0 pwl(0 0 {t_power} {vdd})
+rdd vdd_source vdd 0.5
 
 * RESET
 * Icarus starts rst_n at 0 without an edge, so a reset held from time 0 would leave the register unknown.

@@ -1,0 +1,64 @@
+# Rowmend
+
+Rowmend is a trimmed column readout macro for a SKY130 CMOS image sensor. One column holds a 3T pixel on a
+column line loaded by 1023 other rows, the column's current-source load, a gain-of-four switched-capacitor
+amplifier on a long-channel 5T OTA with a low-threshold input pair, and a 6-bit sign-magnitude current trim
+DAC in the OTA's load mirror. Its main figure is the column offset after production trim. It runs from 1.7
+to 1.9 V over 0 to 70 C.
+
+```
+ VDD  RST          SEL                    VBN        PHI1X                      PHI1O
+  |    |            |                      |           |                          |
+ [MRST]--PD--[MSF]--[MSEL]--COL--+--[sink 4 uA]   Cs   X|          Cf             |
+  lvt    |    lvt                |           +----||---+--[SX]--VREF              |
+     photodiode             1023 rows,       |         |                          |
+     (about 5 fF)           2 pF of wire   [TEST]      +--(-)                     |
+                                             |  VREF------(+) OTA --+-- OUT --[SO, pfet]--VREFOUT
+                                            VREF      TRIM[5:0]      |
+                                                      -> DAC in      C_next 0.5 pF
+                                                         the mirror
+ trim_ctrl.sv: clk rst_n shift_en shift_in -> code[5:0] = TRIM[5:0]
+```
+
+The readout is signal-first. With SEL high the exposed level of the pixel is on COL while X is held at
+VREF (0.66 V) and OUT at VREFOUT (1.42 V). PHI1X falls and then PHI1O, so the signal level is stored on
+Cs. RST then resets the pixel, COL rises by the signal dV, and OUT falls by 4 dV from VREFOUT. The OTA's
+offset reaches OUT multiplied by 1 + (Cs + Cp)/Cf', about 6.9, and the DAC removes it at production test.
+For the trim search the TEST switch holds COL at VREF with SEL low, so no pixel leakage is trimmed out.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine of this kind (Debian with the tools below), from the
+project's root:
+
+| command | what it does |
+|---|---|
+| `make signoff` | installs the Python packages, builds the trim register, runs `signoff run` on every configuration in signoff/, and prints the table of results |
+| `make test` | the same set-up, the project's tests (`pytest`), then `signoff run` on every configuration; .ci/run calls it |
+
+`make mismatch` runs the 30-die mismatch decomposition at tt and writes doc/mismatch.md and doc/mismatch.png.
+
+The project needs these tools where the machine has them:
+
+- `signoff`, the project's sign-off command, which judges every row of signoff/rowmend.limits.toml. Its
+  last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed is on the pending list, signoff/pending.
+- ngspice 45 with the d_cosim code model for Icarus (ivlng), Icarus Verilog 13, and the SKY130 PDK in
+  $PDK_ROOT.
+- Python 3.11 with pytest and matplotlib, from requirements.txt.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block: pixel, colload, bias, core, scamp, column |
+| rtl/ | trim_ctrl.sv, the column's trim register |
+| benches/ | ngspice decks, one a row, and the shared rig under benches/rig/ |
+| rowmend/ | the trim search, the readout and residual commands, the mismatch decomposition and the measurements |
+| signoff/ | the locked limits (an equal copy), the sign-off configuration and the pending list |
+| tools/ | setup.sh and the gm/ID table generator with its generated tables |
+| doc/ | the design review, the first cut's notes, the mismatch decomposition and one note a design failure |
