@@ -16,7 +16,14 @@ rinp inp_drive inp 1k
 * OUTPUT SERVO
 * INN follows OUT through a 1e9 H choke into 1 F, so the DC point sits at vtarget while the loop
 * is open above a few uHz. It tracks ref rather than inp to keep the gain stimulus off INN.
-vtarget target 0 1.42
+vtarget target 0 {vdd - 0.36}
+
+* OUTPUT LEVELS
+* The dark level is VDD - 0.36 V (VREFOUT). The swing reaches 64 mV above it (a full trim code) and
+* 1.064 V below it (a 0.25 V step and a full trim code the other way).
+.csparam out_top={vdd - 0.296}
+.csparam out_bottom={vdd - 1.424}
+.csparam out_dark={vdd - 0.36}
 lservo out servo 1e9
 cservo servo 0 1
 bservo inn_drive 0 v = v(ref) + v(servo) - v(target)
@@ -63,7 +70,7 @@ save @m.xcore.xsink0_0.msky130_fd_pr__nfet_01v8[id]
 save @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xm4a.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * TOP OF THE SWING
-alter vtarget dc = 1.49
+alter vtarget dc = $&out_top
 op
 let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
 let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -129,7 +136,7 @@ alter @vprobe_out[acmag] = 0
 alter @vprobe_inn[acmag] = 0
 
 * BOTTOM OF THE SWING
-alter vtarget dc = 0.35
+alter vtarget dc = $&out_bottom
 op
 let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
 let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -190,7 +197,7 @@ alter @vprobe_out[acmag] = 0
 alter @vprobe_inn[acmag] = 0
 
 * TRIM TRANSFER AT THE DARK LEVEL
-alter vtarget dc = 1.42
+alter vtarget dc = $&out_dark
 dc vcode -31 31 1
 let vos_mv = (v(inn) - v(inp))*1e3
 let shift_mv = vos_mv - vos_mv[31]

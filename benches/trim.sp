@@ -12,7 +12,7 @@ let code = 0
 while code < 64
   alterparam code = $&code
   reset
-  tran 1n 2u
+  tran 1n 2u 0 10n
   meas tran out_dark avg v(out) from=1.9u to=2u
   meas tran reference avg v(vrefout) from=1.9u to=2u
   let const.levels[const.code] = (out_dark - reference) * 1000 / 4
