@@ -5,12 +5,12 @@ Rowmend readout: a bright row then a dark row through the pixel, with the trim c
 .include rig/readout_rows.spice
 
 * TRIM CODE AND LIGHT
-* Code 46 raises OUT by 14 steps (6.8 mV at COL). The trim search picks it for the nominal die at tt,
-* so the dark row reads near zero there, as it would after production test.
+* Code 37 raises OUT by 5 steps (about 2.5 mV at COL, 10 mV or 1% of full scale at OUT). The nominal die
+* needs no trim, so this code stands for a trimmed die and sets bits of both halves of the register.
 * The light is fixed, because the register allows one analysis and so no calibration runs as in step.sp.
 * 7.6 nA gives 0.24 V at COL at ff_hot, the corner with the most step per light, and 0.15 to 0.2 V at the
 * others, so no corner is driven past full scale.
-.param code=46 light=7.6n
+.param code=37 light=7.6n
 
 * The d_cosim register runs once per process, so this is the deck's only analysis and .control holds no run.
 .tran 1n {t_end}
