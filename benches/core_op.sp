@@ -16,14 +16,14 @@ rinp inp_drive inp 1k
 * OUTPUT SERVO
 * INN follows OUT through a 1e9 H choke into 1 F, so the DC point sits at vtarget while the loop
 * is open above a few uHz. It tracks ref rather than inp to keep the gain stimulus off INN.
-vtarget target 0 {vdd - 0.36}
+vtarget target 0 {vdd - 0.33}
 
 * OUTPUT LEVELS
-* The dark level is VDD - 0.36 V (VREFOUT). The swing reaches 64 mV above it (a full trim code) and
+* The dark level is VDD - 0.33 V (VREFOUT). The swing reaches 64 mV above it (a full trim code) and
 * 1.064 V below it (a 0.25 V step and a full trim code the other way).
-.csparam out_top={vdd - 0.296}
-.csparam out_bottom={vdd - 1.424}
-.csparam out_dark={vdd - 0.36}
+.csparam out_top={vdd - 0.266}
+.csparam out_bottom={vdd - 1.394}
+.csparam out_dark={vdd - 0.33}
 lservo out servo 1e9
 cservo servo 0 1
 bservo inn_drive 0 v = v(ref) + v(servo) - v(target)

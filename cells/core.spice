@@ -30,7 +30,7 @@ xm4a OUT diode VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.5
 xm4b OUT diode VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * SYSTEMATIC OFFSET
-* M1 and M3 sit at about 0.6 V and 1.1 V of drain-source voltage, M2 and M4 at 1.3 V and 0.36 V, so the
+* M1 and M3 sit at about 0.6 V and 1.1 V of drain-source voltage, M2 and M4 at 1.3 V and 0.33 V, so the
 * pair's and the mirror's output conductances leave about -6.7 mV at COL. Fourteen DAC units of fixed
 * current into the diode node cancel it and keep the trim range for mismatch. Both scale with the tail
 * current over gm1, so the cancellation holds over temperature.

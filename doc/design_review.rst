@@ -22,7 +22,7 @@ test that covers it. Figures in the last column come from the schematic.
    * - 2
      - At 1.7 V and ss the pair's Vgs leaves the tail no saturation voltage, and M4 runs out of room at the top of the swing.
      - blocker
-     - Tail and mirror in weak inversion. With the signal-first readout (case 10) VREF (0.66 V) and the reset level of OUT (VREFOUT, VDD - 0.36 V) are set apart, which opens the window.
+     - Tail and mirror in weak inversion. With the signal-first readout (case 10) VREF (0.66 V) and the reset level of OUT (VREFOUT, VDD - 0.33 V) are set apart, which opens the window.
      - core_op and step benches, the headroom window at ss_cold and ss_hot (doc/first-cut.md)
    * - 3
      - The offset factor with Cp near Cf is about 1.55 at COL and multiplies the trim step, which reaches 0.75 to 0.85 mV at ss_hot.
@@ -57,7 +57,7 @@ test that covers it. Figures in the last column come from the schematic.
    * - 9
      - The supply moves M4's drain-source voltage at the dark level, about 0.3 to 0.5 mV at COL per 0.1 V.
      - minor
-     - VREFOUT is referred to VDD (VDD - 0.36 V), so the dark level follows the mirror's diode node and the OTA's drain voltages keep their balance. The nominal offset moves 1.3 mV/V (it moved 12 mV/V with a fixed VREFOUT, doc/failures/residual-supply.md).
+     - VREFOUT is referred to VDD (VDD - 0.33 V), so the dark level follows the mirror's diode node and the OTA's drain voltages keep their balance. The nominal offset moves 1.3 mV/V (it moved 12 mV/V with a fixed VREFOUT, doc/failures/residual-supply.md).
      - residual rows at 1.7 and 1.9 V, offset bench at tt with vdd 1.7 and 1.9
    * - 10
      - A reset-first readout keeps X's reset charge from a row's reset to its read, so the column can expose one of its 1024 rows at a time (1.25 ms a row at 1 pA for 0.25 V on 5 fF).

@@ -1,5 +1,5 @@
 * REFERENCES
-.param vref=0.66 vrefout_drop=0.36 iref=2u edge=2n
+.param vref=0.66 vrefout_drop=0.33 iref=2u edge=2n
 * VREFOUT is referred to VDD, so OUT's dark level keeps M4's source-drain voltage, and the pair's drain
 * voltages keep their balance, over the supply range.
 .param vrefout={vdd - vrefout_drop}

@@ -21,7 +21,7 @@ to 1.9 V over 0 to 70 C.
 ```
 
 The readout is signal-first. With SEL high the exposed level of the pixel is on COL while X is held at
-VREF (0.66 V) and OUT at VREFOUT (1.42 V). PHI1X falls and then PHI1O, so the signal level is stored on
+VREF (0.66 V) and OUT at VREFOUT (VDD - 0.33 V). PHI1X falls and then PHI1O, so the signal level is stored on
 Cs. RST then resets the pixel, COL rises by the signal dV, and OUT falls by 4 dV from VREFOUT. The OTA's
 offset reaches OUT multiplied by 1 + (Cs + Cp)/Cf', about 6.9, and the DAC removes it at production test.
 For the trim search the TEST switch holds COL at VREF with SEL low, so no pixel leakage is trimmed out.
