@@ -28,3 +28,14 @@ def test_conditions_replace_the_temperature_and_supply_once():
 def test_a_header_without_a_temperature_is_refused():
     with pytest.raises(SpiceError, match="temp"):
         spice.with_conditions(".param vdd=1.8\n", 70, None)
+
+
+def test_a_run_whose_cosimulation_fails_raises(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "Message: d_cosim: cannot open build/rtl/trim_ctrl.vvp\noffset_mv = 0.1\n"
+        stderr = ""
+
+    monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: Done())
+    with pytest.raises(SpiceError, match="cannot open"):
+        spice.run("* deck\n.end\n", tmp_path)
