@@ -30,6 +30,12 @@ Rowmend readout: a bright row then a dark row through the pixel, with the trim c
 .meas tran out_read_dark avg v(out) from={t_dark+t_read} to={t_end}
 .meas tran vrefout_dark avg v(vrefout) from={t_dark+t_read} to={t_end}
 
+* EXPOSURE AGAINST THE AMPLIFIER
+* The amplifier holds a row from PHI1X falling to the end of its read. The light must fall outside that
+* window, so that rows can expose in parallel while the column reads another row.
+.meas tran exposure_overlap_us param='max(0, min(t_light_end, t_row) - max(t_light, t_x))*1e6'
+.meas tran amplifier_busy_us param='(t_row - t_x)*1e6'
+
 .control
 set num_threads=1
 .endc

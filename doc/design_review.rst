@@ -48,7 +48,7 @@ test that covers it. Figures in the last column come from the schematic.
      - A 1 Tohm resistor across Cf loses to ngspice's gmin on X, so OUT sits near 1.1 V in the noise and loop runs.
      - minor
      - A noiseless 1 Gohm resistor across Cf, with a series source that sets the level meant, and a bench that fails if OUT is more than 10 mV off.
-     - noise and loop benches, their own operating-point check
+     - noise and loop benches, rows noise_output_level, loop_output_level_dark and loop_output_level_bright
    * - 8
      - About 1,400 whole-column readouts a run could exceed the CI time.
      - minor
@@ -63,14 +63,14 @@ test that covers it. Figures in the last column come from the schematic.
      - A reset-first readout keeps X's reset charge from a row's reset to its read, so the column can expose one of its 1024 rows at a time (1.25 ms a row at 1 pA for 0.25 V on 5 fF).
      - major
      - The readout is signal-first. The exposed level is sampled on X, the pixel is reset, and OUT falls by four times the step from its own reference VREFOUT through a pfet switch, while X and INP stay at VREF.
-     - step, readout and supply benches (pixel_readout rig)
+     - readout bench, rows exposure_outside_readout, amplifier_busy and function
    * - 11
      - In .noise the photodiode has no DC path, so PD sinks, the follower turns off, COL collapses and the follower's and sink's noise is lost, while the OUT check still passes.
      - major
      - PD is tied through a second noiseless 1 Gohm resistor to a source at the dark level found in the transient, and the bench fails if COL is more than 10 mV from its transient value.
-     - noise bench, its COL check
+     - noise bench, rows noise_column_level and noise_output_level (the bench also fails by itself)
    * - 12
      - A floating dark pixel read during the trim search drifts with leakage or stray light (1.7 mV at COL after 10 us at 1 pA), and the search trims it into every row of the column.
      - major
      - A TEST switch holds COL at VREF, with SEL low, during every read of the search and in the offset, trim, residual and trimmed benches.
-     - offset, trim, residual and trimmed benches (dark_test rig)
+     - leak bench, rows search_leak_shift and search_column_held, and the dark_test rig of the offset, trim, residual and trimmed benches
