@@ -5,12 +5,12 @@ Rowmend readout: a bright row then a dark row through the pixel, with the trim c
 .include rig/readout_rows.spice
 
 * TRIM CODE AND LIGHT
-* Code 37 raises OUT by 5 steps (about 2.5 mV at COL, 10 mV or 1% of full scale at OUT). The nominal die
-* needs no trim, so this code stands for a trimmed die and sets bits of both halves of the register.
+* Code 33 raises OUT by one step (about 0.5 mV at COL). The nominal die needs no trim, so the code stands
+* for a trimmed die and sets the first and the last bit shifted in.
 * The light is fixed, because the register allows one analysis and so no calibration runs as in step.sp.
 * 7.6 nA gives 0.24 V at COL at ff_hot, the corner with the most step per light, and 0.15 to 0.2 V at the
 * others, so no corner is driven past full scale.
-.param code=37 light=7.6n
+.param code=33 light=7.6n
 
 * The d_cosim register runs once per process, so this is the deck's only analysis and .control holds no run.
 .tran 1n {t_end}
