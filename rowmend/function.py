@@ -1,11 +1,9 @@
 """Post script of the readout bench: the error of a bright and a dark row read through the pixel."""
 
-import os
 import sys
-from pathlib import Path
 
-from . import measure, spice
-from .post import logged, need
+from . import measure
+from .post import logged, need, report
 
 NOMINAL_GAIN = 4.0
 FULL_SCALE = 1.0  # V at OUT
@@ -41,15 +39,7 @@ def figures(found):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(logged(folder))
-    except (measure.MeasureError, spice.SpiceError) as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda folder: figures(logged(folder)))
 
 
 if __name__ == "__main__":

@@ -117,18 +117,23 @@ def noise(folder, nominal_gain=4.0, low=30.0, high=1e9):
             "reset_x_uv": sampled_x * 1e6, "column_uv": sampled_column * 1e6}
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in ("step", "loop", "noise"):
-        raise SystemExit("usage: python3 -m rowmend.post step|loop|noise")
+def report(measurement):
+    """Prints the figures that measurement finds in the run folder, or the error that stops it (exit status 1)."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = {"step": step, "loop": loop_margin, "noise": noise}[argv[0]](folder)
+        figures = measurement(folder)
     except (measure.MeasureError, spice.SpiceError) as error:
         print(f"Error: {error}")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("step", "loop", "noise"):
+        raise SystemExit("usage: python3 -m rowmend.post step|loop|noise")
+    return report({"step": step, "loop": loop_margin, "noise": noise}[argv[0]])
 
 
 if __name__ == "__main__":

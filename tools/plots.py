@@ -37,6 +37,14 @@ def waveform(path):
     return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
 
+def finish(figure, axis, path):
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="tools/plots.py")
     parser.add_argument("--runs", default="build/signoff/rowmend/spec", help="folder with BENCH/CORNER run folders")
@@ -52,11 +60,7 @@ def main(arguments=None):
     axis.set_xlabel("signed trim code")
     axis.set_ylabel("dark level at COL (mV)")
     axis.set_title("Trim transfer, one die without mismatch (schematic)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(doc / "trim.png")
-    plt.close(figure)
+    finish(figure, axis, doc / "trim.png")
 
     # STEP RESPONSE
     times, out, column = waveform(runs / "step" / "tt" / "step.txt")
@@ -66,11 +70,7 @@ def main(arguments=None):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.set_title("Bright row at tt, 0.25 V at COL (schematic)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(doc / "step.png")
-    plt.close(figure)
+    finish(figure, axis, doc / "step.png")
     return 0
 
 
