@@ -25,10 +25,41 @@ VREF (0.66 V) and OUT at VREFOUT (VDD - 0.33 V). PHI1X falls and then PHI1O, so 
 Cs. RST then resets the pixel, COL rises by the signal dV, and OUT falls by 4 dV from VREFOUT. The OTA's
 offset reaches OUT multiplied by 1 + (Cs + Cp)/Cf', about 6.9, and the DAC removes it at production test.
 For the trim search the TEST switch holds COL at VREF with SEL low, so no pixel leakage is trimmed out.
+VREFOUT is referred to VDD, so OUT's dark level follows the mirror's diode node and the offset holds over
+the supply range. Fourteen fixed DAC units cancel the OTA's systematic offset, so the trim range serves
+mismatch. After a trim code is loaded the column needs 3 us before a dark read, because switching the DAC
+groups disturbs the bias for about that long.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (hand-written netlists with junction areas and estimated wire
+loads, no extracted layout) in the sign-off run that `make test` made on a clean clone at commit 3c762aa
+(`signoff run signoff/rowmend.toml`, verdict SIGNOFF OPEN). Offset and residual rows are over 30 dies of
+signoff's fixed-seed mismatch; the others are one die without mismatch. Noise is an estimate from .noise.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| offset sigma before trim at COL (mV) | at most 3 | 1.35 | 1.38 | 1.34 | 1.35 |
+| trim range up / down at COL (mV) | at least 9 | 14.8 / 15.4 | 12.8 / 13.4 | 13.8 / 14.3 | 17.3 / 18.1 |
+| largest trim step at COL (mV) | at most 0.8 | 0.50 | 0.44 | 0.46 | 0.59 |
+| trimmed residual, \|mean\| + 3 sigma (mV), worst of 0 and 70 C, 1.7 and 1.9 V | within 2 | 1.67 (70 C, 1.9 V) | | | |
+| stretch: the same within 1 mV | within 1 | missed, 1.67 | | | |
+| gain | 3.88 to 4.12 | 4.003 | 4.021 | 4.006 | 3.971 |
+| settling to 0.1% (us) | at most 1 | 0.39 | 0.34 | 0.53 | 0.43 |
+| noise at COL, rms (uV) | at most 500 | 219 | 208 | 277 | 275 |
+| supply current (uA) | at most 40 | 17.5 | | | |
+| whole column at tt after the trim search, dark level (mV) | within 0.8 | -0.008 | | | |
+| whole column, bright and dark row error (% of full scale) | at most 3 | 0.26 | 1.06 | 0.27 | 1.46 |
+| phase margin (deg) | at least 60 | 84.6 | 85.5 | 85.4 | 83.6 |
+| model against transistors (mV) | at most 0.3 | not built | | | |
+| trim logic: bench, reset test, slack, routing | | not built | | | |
+
+The residual row is run at tt only, at each of its four temperature and supply conditions, as the
+specification sets it. The stretch row is printed and gates nothing. Rows that are not built yet stand in
+signoff/pending with their reasons, together with the core's layout and the four planted faults. The
+project's own rows (the readout's exposure window, the operating-point levels of the noise and loop benches,
+and the trim search's leak bench) are met at every corner. doc/first-cut.md has the operating points and the
+headroom window, doc/mismatch.md the offset decomposition, and doc/datasheet.md the main curves.
 
 ## Set-up and use
 
