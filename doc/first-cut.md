@@ -45,15 +45,21 @@ against the transistors (high res and cap with fast devices) was not run.
 
 ## Row figures without mismatch
 
+From the clean-clone sign-off run named in the README (commit 3c762aa):
+
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | step: gain | 4.003 | 4.021 | 4.006 | 3.971 |
 | step: settling to 0.1% (us) | 0.39 | 0.34 | 0.53 | 0.43 |
-| noise (uV rms at COL, .noise estimate) | 219 | 208 | 277 | 277 |
-| loop: phase margin (deg) | 84.3 | 85.7 | 85.6 | 83.0 |
+| noise (uV rms at COL, .noise estimate) | 219 | 208 | 277 | 275 |
+| loop: phase margin (deg) | 84.6 | 85.5 | 85.4 | 83.6 |
 
-The noise at ss_cold, ss_hot and ff_hot and the margins there were run before VREFOUT was set to VDD - 0.33 V.
-The whole sign-off run in the README has the figures that the rows judge.
+The noise estimate adds three parts as powers: the amplify phase's output noise from 30 Hz to 1 GHz over
+four, the reset-phase noise on X times (Cs + Cf' + Cp)/Cf' over four, and the reset-phase noise on COL, which
+the signal sample freezes on Cs. At tt they are 145, 114 and 120 uV. The last part is counted whole,
+although the part below about 100 kHz is correlated with the amplify phase's own noise and partly cancels.
+The noise bench lowers gmin to 1e-15 S for .noise, because ngspice counts the photodiode's gmin current as
+shot noise, which would add about 90 uV at COL.
 
 ## Readout time and CPU
 
