@@ -8,7 +8,7 @@ xcore VREF X OUT VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS core
 
 * SAMPLING CAPACITOR
 * Four 200 fF units (w = l = 9.85 um) and a piece of about 70 fF. The piece matches Cgd2 and the X to OUT wire
-* (Cs = 4 Cf') and adds 1/(A beta), about 2%, for the OTA's finite gain of 43 dB at beta 0.15.
+* (Cs = 4 Cf') and adds about 4% for the OTA's finite gain, 1/(A beta) with A near 42 dB and beta 0.15.
 * Bottom plates (c1) face COL, a driven node, to keep their parasitic out of the ratio.
 xcs1 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcs2 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -79,6 +79,10 @@ run-count plan allows.
 - The phase margin is 83 to 86 deg against the plan's 85 deg. The mirror's diode node carries about 3.4 pF,
   which puts a pole-zero pair near 4 and 8 MHz, close to the 2.9 MHz crossing.
 - Pelgrom's law gives 1.51 mV of offset sigma at COL for these sizes, above the plan's 1.4 mV (doc/mismatch.md).
+- The dark-read rig drives PHI1X, PHI1O and TEST at VDD from time 0. In the benches that ramp the supply
+  from power-up (trimmed, through the register) these gates sit above the rising supply for the first
+  microsecond. They drive gates only, and no junction is forward biased, but the rig does not yet follow the
+  supply as the readout rig does.
 - The photodiode's leakage in the kit's model (about 1.3 pA at 27 C, with as much again at the reset
   device's source) makes COL droop by 0.4 mV/us, so the settling figure is taken against the column's own
   drift (doc/failures/settling-drift.md).
