@@ -11,66 +11,66 @@ Every die is read in the dark at code 0 with COL held at VREF, and its offset is
 
 M1 is gated by INP and drains onto the diode node, M2 is gated by INN and drains onto OUT, M3 is the mirror's diode and M4 its output device. The devices are found by their nets, and the fingers of each role are averaged by area. A positive shift raises the threshold of an nfet and lowers the magnitude of a pfet's, so a positive shift of M2 or of M4 raises OUT. The ratio gm3/gm1 is read for each die at the end of its readout.
 
-The offset factor k_off is 1.7321. It is measured on the nominal die at tt, which is read twice more with M2's threshold raised by 0.5 mV and M1's lowered by as much, then the other way round. The change in offset over the change in dVth(M2) - dVth(M1) includes Cp, Cf' and the OTA's finite gain. The same measurement on each die gives 1.7248 to 1.7384.
+The offset factor k_off is 1.7147. It is measured on the nominal die at tt, which is read twice more with M2's threshold raised by 0.5 mV and M1's lowered by as much, then the other way round. The change in offset over the change in dVth(M2) - dVth(M1) includes Cp, Cf' and the OTA's finite gain. The same measurement on each die gives 1.7087 to 1.7207.
 
 ## Results
 
 | quantity | dies | Pelgrom |
 |---|---|---|
-| offset mean at COL | -7.014 mV | |
-| offset sigma at COL | 1.354 mV | 1.511 mV |
-| pair part sigma | 1.343 mV | 1.364 mV |
-| load part sigma | 0.587 mV | 0.650 mV |
-| remainder sigma | 0.032 mV | |
-| remainder range | 0.218 to 0.348 mV | |
-| gm3/gm1, mean | 0.906 | |
+| offset mean at COL | -0.778 mV | |
+| offset sigma at COL | 1.350 mV | 1.511 mV |
+| pair part sigma | 1.330 mV | 1.350 mV |
+| load part sigma | 0.613 mV | 0.679 mV |
+| remainder sigma | 0.052 mV | |
+| remainder range | 0.190 to 0.419 mV | |
+| gm3/gm1, mean | 0.956 | |
 | correlation of the parts | -0.22 | 0 |
 
 Pelgrom's sigma takes 5.456 mV um for nfet_01v8_lvt and 5.856 mV um for pfet_01v8 over the square root of one side's gate area (96 um2 for the pair, 400 um2 for the mirror), times the square root of 2, then through the mean gm3/gm1 and k_off. A sigma from 30 dies is itself uncertain by about 13%.
 
-The parts must sum to the offset less its mean. The remainder's sigma may be at most 10% of the offset sigma, and it is 2.4%. It holds what the parts leave out, the draws of the other devices and the nonlinearity of the readout. Its mean is the mean of the two parts over these dies, with the sign reversed. Against the nominal die (-6.730 mV) in place of the mean, the remainder averages 0.005 mV.
+The parts must sum to the offset less its mean. The remainder's sigma may be at most 10% of the offset sigma, and it is 3.8%. It holds what the parts leave out, the draws of the other devices and the nonlinearity of the readout. Its mean is the mean of the two parts over these dies, with the sign reversed. Against the nominal die (-0.500 mV) in place of the mean, the remainder averages 0.008 mV.
 
 ![Offset against its parts, and the sigmas of the parts](mismatch.png)
 
 ## Conclusions
 
 - The offset sigma at COL is 1.35 mV over the dies, within the budget of 1.4 mV and within the limit of 3 mV.
-- Pelgrom's law gives 1.51 mV for these sizes, above the budget. The dies read 10% lower, and their two parts came out correlated by -0.22 although the draws are independent.
-- The input pair (M1, M2) dominates with 1.34 mV against 0.59 mV for the load mirror (M3, M4).
+- Pelgrom's law gives 1.51 mV for these sizes, above the budget. The dies read 11% lower, and their two parts came out correlated by -0.22 although the draws are independent.
+- The input pair (M1, M2) dominates with 1.33 mV against 0.61 mV for the load mirror (M3, M4).
 - Its part would halve with 384 um2 of gate a side, four times today's 96 um2.
-- The nominal die reads -6.73 mV. This systematic offset is not part of the sigma and is left to the trim.
+- The nominal die reads -0.50 mV. This systematic offset is not part of the sigma and is left to the trim.
 
 ## Dies
 
 | die | offset - mean (mV) | pair part (mV) | load part (mV) | remainder (mV) |
 |---|---|---|---|---|
-| 1 | -0.156 | 0.400 | -0.806 | 0.249 |
-| 2 | 1.833 | 2.153 | -0.606 | 0.286 |
-| 3 | -0.229 | -0.430 | -0.108 | 0.309 |
-| 4 | 1.716 | 0.763 | 0.650 | 0.303 |
-| 5 | -0.592 | -1.830 | 0.943 | 0.295 |
-| 6 | -0.263 | -0.913 | 0.372 | 0.278 |
-| 7 | -0.537 | -1.254 | 0.395 | 0.322 |
-| 8 | 2.577 | 1.606 | 0.664 | 0.307 |
-| 9 | 1.343 | 0.958 | 0.099 | 0.286 |
-| 10 | 0.109 | -0.022 | -0.187 | 0.318 |
-| 11 | 0.805 | 1.061 | -0.523 | 0.267 |
-| 12 | -0.956 | -1.175 | -0.027 | 0.247 |
-| 13 | 1.656 | 1.118 | 0.253 | 0.285 |
-| 14 | 0.489 | 0.539 | -0.312 | 0.262 |
-| 15 | -2.713 | -3.274 | 0.249 | 0.312 |
-| 16 | -0.320 | -0.223 | -0.419 | 0.322 |
-| 17 | 1.641 | 0.763 | 0.563 | 0.316 |
-| 18 | -1.800 | -1.246 | -0.818 | 0.264 |
-| 19 | 0.849 | -0.015 | 0.544 | 0.320 |
-| 20 | -0.306 | 0.725 | -1.290 | 0.259 |
-| 21 | -2.747 | -2.349 | -0.616 | 0.218 |
-| 22 | -0.984 | -1.532 | 0.255 | 0.293 |
-| 23 | -1.709 | -1.159 | -0.770 | 0.219 |
-| 24 | -0.725 | -0.846 | -0.131 | 0.252 |
-| 25 | -0.195 | -0.133 | -0.409 | 0.348 |
-| 26 | 0.382 | -0.739 | 0.811 | 0.309 |
-| 27 | 1.966 | 1.878 | -0.198 | 0.286 |
-| 28 | -1.204 | -2.049 | 0.550 | 0.296 |
-| 29 | -0.798 | -2.112 | 0.990 | 0.324 |
-| 30 | 0.870 | 0.287 | 0.271 | 0.312 |
+| 1 | -0.197 | 0.396 | -0.841 | 0.248 |
+| 2 | 1.835 | 2.132 | -0.633 | 0.336 |
+| 3 | -0.248 | -0.426 | -0.113 | 0.291 |
+| 4 | 1.691 | 0.755 | 0.678 | 0.258 |
+| 5 | -0.557 | -1.812 | 0.985 | 0.270 |
+| 6 | -0.231 | -0.903 | 0.388 | 0.284 |
+| 7 | -0.544 | -1.242 | 0.413 | 0.285 |
+| 8 | 2.627 | 1.590 | 0.694 | 0.344 |
+| 9 | 1.335 | 0.948 | 0.104 | 0.283 |
+| 10 | 0.089 | -0.022 | -0.195 | 0.306 |
+| 11 | 0.738 | 1.050 | -0.546 | 0.234 |
+| 12 | -0.992 | -1.164 | -0.028 | 0.199 |
+| 13 | 1.599 | 1.107 | 0.264 | 0.229 |
+| 14 | 0.573 | 0.534 | -0.326 | 0.365 |
+| 15 | -2.675 | -3.241 | 0.260 | 0.306 |
+| 16 | -0.370 | -0.221 | -0.437 | 0.289 |
+| 17 | 1.703 | 0.755 | 0.588 | 0.360 |
+| 18 | -1.760 | -1.234 | -0.854 | 0.327 |
+| 19 | 0.827 | -0.014 | 0.568 | 0.274 |
+| 20 | -0.290 | 0.718 | -1.347 | 0.339 |
+| 21 | -2.735 | -2.325 | -0.642 | 0.233 |
+| 22 | -0.977 | -1.517 | 0.266 | 0.274 |
+| 23 | -1.740 | -1.147 | -0.803 | 0.210 |
+| 24 | -0.673 | -0.837 | -0.137 | 0.302 |
+| 25 | -0.140 | -0.132 | -0.427 | 0.419 |
+| 26 | 0.305 | -0.732 | 0.847 | 0.190 |
+| 27 | 1.964 | 1.859 | -0.206 | 0.311 |
+| 28 | -1.200 | -2.029 | 0.574 | 0.255 |
+| 29 | -0.797 | -2.091 | 1.034 | 0.260 |
+| 30 | 0.839 | 0.284 | 0.283 | 0.272 |
