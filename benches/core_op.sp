@@ -69,132 +69,63 @@ save @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail3.msky130_fd_pr_
 save @m.xcore.xsink0_0.msky130_fd_pr__nfet_01v8[id]
 save @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xm4a.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
-* TOP OF THE SWING
-alter vtarget dc = $&out_top
-op
-let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
-let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_m2 = @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_m3 = -(@m.xcore.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[id])
-let i_m4 = -(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm4b.msky130_fd_pr__pfet_01v8[id])
-let gm1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm3 = @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[gm]
-let gm_id_pair = gm1/i_m1
-let gm_id_mirror = gm3/i_m3
-let gm3_gm1 = gm3/gm1
-let v_tail = v(xcore.tail)
-let vgs1 = v(inp) - v(xcore.tail)
-let v_diode = v(xcore.diode)
-let i_tail_ua = i_tail*1e6
-let i_m1_ua = i_m1*1e6
-let i_m2_ua = i_m2*1e6
-let i_m3_ua = i_m3*1e6
-let i_m4_ua = i_m4*1e6
-let gm1_us = gm1*1e6
-echo "i_tail_top_ua = $&i_tail_ua"
-echo "i_m1_top_ua = $&i_m1_ua"
-echo "i_m2_top_ua = $&i_m2_ua"
-echo "i_m3_top_ua = $&i_m3_ua"
-echo "i_m4_top_ua = $&i_m4_ua"
-echo "gm1_top_us = $&gm1_us"
-echo "gm_id_pair_top = $&gm_id_pair"
-echo "gm_id_mirror_top = $&gm_id_mirror"
-echo "gm3_gm1_top = $&gm3_gm1"
-echo "vgs1_top = $&vgs1"
-echo "v_tail_top = $&v_tail"
-echo "v_diode_top = $&v_diode"
-echo "v_out_top = $&v(out)"
-let vsd4 = v(vdd) - v(out)
-echo "vsd4_top = $&vsd4"
+* BOTH ENDS OF THE SWING
+* Margins are drain-source voltage less the model's saturation voltage, and a negative one means triode.
+* M4 and the tail are tightest at the top, M2 at the bottom.
+foreach side top bottom
+  let target = out_$side
+  alter vtarget dc = $&target
+  op
+  let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
+  let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_m2 = @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_m3 = -(@m.xcore.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[id])
+  let i_m4 = -(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm4b.msky130_fd_pr__pfet_01v8[id])
+  let gm1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm3 = @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[gm]
+  let i_tail_ua = i_tail*1e6
+  let i_m1_ua = i_m1*1e6
+  let i_m2_ua = i_m2*1e6
+  let i_m3_ua = i_m3*1e6
+  let i_m4_ua = i_m4*1e6
+  let gm1_us = gm1*1e6
+  let gm_id_pair = gm1/i_m1
+  let gm_id_mirror = gm3/i_m3
+  let gm3_gm1 = gm3/gm1
+  let vgs1 = v(inp) - v(xcore.tail)
+  let v_tail = v(xcore.tail)
+  let v_diode = v(xcore.diode)
+  let v_out = v(out)
+  let vsd4 = v(vdd) - v(out)
+  let vds2 = v(out) - v(xcore.tail)
+  let margin_m4 = vsd4 - abs(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_tail = v(xcore.tail) - @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m2 = vds2 - @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let idd_core_ua = -i(vdd_core)*1e6
+  foreach figure i_tail_ua i_m1_ua i_m2_ua i_m3_ua i_m4_ua gm1_us gm_id_pair gm_id_mirror gm3_gm1 vgs1 v_tail v_diode v_out vsd4 vds2 margin_m4 margin_tail margin_m2 idd_core_ua
+    let value = $figure
+    echo "{$figure}_{$side} = $&value"
+  end
 
-* HEADROOM AT THE TOP
-* Margins are drain-source voltage less the model's saturation voltage; a negative one means triode.
-let margin_top = vsd4 - abs(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_tail = v(xcore.tail) - @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin_top = $&margin_top"
-echo "margin_tail = $&margin_tail"
-let idd_core_ua = -i(vdd_core)*1e6
-echo "idd_core_ua = $&idd_core_ua"
+  * OPEN-LOOP GAIN
+  alter @vgain[acmag] = 1
+  ac lin 1 1 1
+  let gain_db = vdb(out)
+  echo "gain_{$side}_db = $&gain_db"
+  alter @vgain[acmag] = 0
 
-* gain
-alter @vgain[acmag] = 1
-ac lin 1 1 1
-let gain_db = vdb(out)
-echo "gain_top_db = $&gain_db"
-alter @vgain[acmag] = 0
-
-* Cgd2 with INN held, then Cp with INN and OUT moving together
-alter @vprobe_out[acmag] = 1
-ac lin 1 100k 100k
-let cgd2_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
-echo "cgd2_top_ff = $&cgd2_ff"
-alter @vprobe_inn[acmag] = 1
-ac lin 1 100k 100k
-let cp_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
-echo "cp_top_ff = $&cp_ff"
-alter @vprobe_out[acmag] = 0
-alter @vprobe_inn[acmag] = 0
-
-* BOTTOM OF THE SWING
-alter vtarget dc = $&out_bottom
-op
-let i_tail = @m.xcore.xtail0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail5.msky130_fd_pr__nfet_01v8[id]
-let i_m1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_m2 = @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_m3 = -(@m.xcore.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[id])
-let i_m4 = -(@m.xcore.xm4a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xm4b.msky130_fd_pr__pfet_01v8[id])
-let gm1 = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm3 = @m.xcore.xm3a.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xm3b.msky130_fd_pr__pfet_01v8[gm]
-let gm_id_pair = gm1/i_m1
-let gm_id_mirror = gm3/i_m3
-let gm3_gm1 = gm3/gm1
-let v_tail = v(xcore.tail)
-let vgs1 = v(inp) - v(xcore.tail)
-let v_diode = v(xcore.diode)
-let i_tail_ua = i_tail*1e6
-let i_m1_ua = i_m1*1e6
-let i_m2_ua = i_m2*1e6
-let i_m3_ua = i_m3*1e6
-let i_m4_ua = i_m4*1e6
-let gm1_us = gm1*1e6
-echo "i_tail_bottom_ua = $&i_tail_ua"
-echo "i_m1_bottom_ua = $&i_m1_ua"
-echo "i_m2_bottom_ua = $&i_m2_ua"
-echo "i_m3_bottom_ua = $&i_m3_ua"
-echo "i_m4_bottom_ua = $&i_m4_ua"
-echo "gm1_bottom_us = $&gm1_us"
-echo "gm_id_pair_bottom = $&gm_id_pair"
-echo "gm_id_mirror_bottom = $&gm_id_mirror"
-echo "gm3_gm1_bottom = $&gm3_gm1"
-echo "vgs1_bottom = $&vgs1"
-echo "v_tail_bottom = $&v_tail"
-echo "v_diode_bottom = $&v_diode"
-echo "v_out_bottom = $&v(out)"
-let vds2 = v(out) - v(xcore.tail)
-echo "vds2_bottom = $&vds2"
-
-* HEADROOM AT THE BOTTOM
-let margin_bottom = vds2 - @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "margin_bottom = $&margin_bottom"
-
-* gain
-alter @vgain[acmag] = 1
-ac lin 1 1 1
-let gain_db = vdb(out)
-echo "gain_bottom_db = $&gain_db"
-alter @vgain[acmag] = 0
-
-* Cgd2 with INN held, then Cp with INN and OUT moving together
-alter @vprobe_out[acmag] = 1
-ac lin 1 100k 100k
-let cgd2_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
-echo "cgd2_bottom_ff = $&cgd2_ff"
-alter @vprobe_inn[acmag] = 1
-ac lin 1 100k 100k
-let cp_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
-echo "cp_bottom_ff = $&cp_ff"
-alter @vprobe_out[acmag] = 0
-alter @vprobe_inn[acmag] = 0
+  * CGD2 WITH INN HELD, THEN CP WITH INN AND OUT MOVING TOGETHER
+  alter @vprobe_out[acmag] = 1
+  ac lin 1 100k 100k
+  let cgd2_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
+  echo "cgd2_{$side}_ff = $&cgd2_ff"
+  alter @vprobe_inn[acmag] = 1
+  ac lin 1 100k 100k
+  let cp_ff = abs(imag(i(vprobe_inn)))/(2*pi*1e5)*1e15
+  echo "cp_{$side}_ff = $&cp_ff"
+  alter @vprobe_out[acmag] = 0
+  alter @vprobe_inn[acmag] = 0
+end
 
 * TRIM TRANSFER AT THE DARK LEVEL
 alter vtarget dc = $&out_dark

@@ -44,39 +44,47 @@ xprobe_diode 0 probe_diode sky130_fd_pr__diode_pw2nd_05v5 area=5.29 perim=9.2
 
 .control
 set num_threads=1
-save v(col) v(pd) i(vdd)
+save v(col) v(pd) i(vdd) i(vprobe) i(vprobe_diode)
 
 * LIGHT CALIBRATION
-* the fall is measured from the first reset level, and two passes bring it to 0.25 V within a millivolt
-let width = 200n
-let t_pulse = 2400n + width
+* The fall is measured from the first reset level, and three passes bring it to 0.25 V within a millivolt.
+* Results are kept in the const plot, because every tran opens a plot of its own.
 let light_now = 1.6e-9
+let light_used = 0
+let fall_used = 0
 repeat 3
-  alterparam reset_width = $&width
-  alterparam light = $&light_now
+  alterparam reset_width = 200n
+  alterparam light = $&const.light_now
   reset
   tran 1n 3800n 0 1n
   meas tran pd_dark find v(pd) at=690n
   meas tran pd_signal find v(pd) at=2390n
-  let fall = pd_dark - pd_signal
-  let light_used = light_now
-  let light_now = light_now * 0.25 / fall
+  let const.light_used = const.light_now
+  let const.fall_used = pd_dark - pd_signal
+  let const.light_now = const.light_now * 0.25 / const.fall_used
 end
 
 * MAIN READOUT
 meas tran col_signal find v(col) at=2390n
-meas tran pd_pulse find v(pd) at=$&t_pulse
+meas tran pd_pulse find v(pd) at=2600n
 let last = length(time) - 1
 let pd_reset = v(pd)[last]
 let col_reset = v(col)[last]
 meas tran col_before find v(col) at=3600n
-let gain = (col_reset - col_signal) / (pd_reset - pd_signal)
-let pd_cap = light_used * 1u / fall
+let follower_gain = (col_reset - col_signal) / (pd_reset - pd_signal)
 meas tran idd avg i(vdd) from=2000n to=3800n
 let outside = abs(v(col) - col_reset) gt 0.25m
 let after = time gt 2400n
 let settle = vecmax(time * outside * after) - 2400.5n
-echo "light_na = $&light_used"
-print light_used fall pd_dark pd_signal pd_pulse pd_reset col_signal col_reset col_before gain pd_cap idd settle
+let light_na = const.light_used*1e9
+let fall = const.fall_used
+print light_na fall pd_dark pd_signal pd_pulse pd_reset col_signal col_reset col_before follower_gain idd settle
+
+* CAPACITANCE OF THE COLUMN AND THE PHOTODIODE
+* The column probe carries the load cell and one pixel, so it also shows that the 1023 off rows are counted.
+ac lin 1 1meg 1meg
+let col_cap_pf = abs(imag(i(vprobe)))/(2*pi*1e6)*1e12
+let photodiode_cap_ff = abs(imag(i(vprobe_diode)))/(2*pi*1e6)*1e15
+print col_cap_pf photodiode_cap_ff
 .endc
 .end

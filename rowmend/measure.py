@@ -2,8 +2,6 @@
 
 import math
 
-BOLTZMANN = 1.380649e-23
-
 
 class MeasureError(ValueError):
     pass
@@ -32,44 +30,31 @@ def value_at(times, values, moment):
     return values[-1]
 
 
-def settling_time(times, values, start, final_time, fraction=1e-3):
-    """Time from start until the waveform last enters, and stays in, a band of fraction times its step about the value at final_time."""
+def settling_time(times, values, start, final_time, fraction=1e-3, column=None, closed_gain=0.0):
+    """Time from start until the waveform last enters, and stays in, a band of fraction times its step about the value at final_time.
+
+    Given the column that drives it, the error also drops closed_gain times the column's own drift after
+    final_time's value, so a column that keeps moving after its step (the photodiode's dark current) is
+    followed, not counted.
+    """
     times, values = _series(times, values)
     if not times[0] <= start < final_time <= times[-1]:
         raise MeasureError(f"the step at {start:g} s and its final value at {final_time:g} s must lie inside the waveform")
+    drift = [0.0] * len(times)
+    if column is not None:
+        _, column = _series(times, column)
+        column_final = value_at(times, column, final_time)
+        drift = [closed_gain * (level - column_final) for level in column]
     initial, final = value_at(times, values, start), value_at(times, values, final_time)
     band = abs(final - initial) * fraction
     if band == 0:
         raise MeasureError("the waveform makes no step, so it has no settling time")
     entered = start
-    for moment, value in zip(times, values):
-        if start < moment <= final_time and abs(value - final) > band:
+    for moment, value, moved in zip(times, values, drift):
+        if start < moment <= final_time and abs(value - final - moved) > band:
             entered = moment
     if entered >= final_time:
         raise MeasureError("the waveform never settles before its final time")
-    return entered - start
-
-
-def tracking_settling_time(times, output, column, start, final_time, closed_gain, fraction=1e-3):
-    """Time from start until the output's error against the column stays within fraction times the output step.
-
-    The error is the output's distance from its final value less closed_gain times the column's own later drift,
-    so a column that keeps moving after its step (the photodiode's dark current) is followed, not counted.
-    """
-    times, output = _series(times, output)
-    _, column = _series(times, column)
-    if not times[0] <= start < final_time <= times[-1]:
-        raise MeasureError(f"the step at {start:g} s and its final value at {final_time:g} s must lie inside the waveform")
-    out_final, col_final = value_at(times, output, final_time), value_at(times, column, final_time)
-    band = abs(out_final - value_at(times, output, start)) * fraction
-    if band == 0:
-        raise MeasureError("the output makes no step, so it has no settling time")
-    entered = start
-    for moment, out, col in zip(times, output, column):
-        if start < moment <= final_time and abs(out - out_final - closed_gain * (col - col_final)) > band:
-            entered = moment
-    if entered >= final_time:
-        raise MeasureError("the output never settles before its final time")
     return entered - start
 
 
@@ -105,13 +90,6 @@ def integrated_noise(frequencies, densities, low, high):
     points = [(low, value_at(frequencies, densities, low) ** 2), *points, (high, value_at(frequencies, densities, high) ** 2)]
     power = sum((f2 - f1) * (p1 + p2) / 2 for (f1, p1), (f2, p2) in zip(points, points[1:]))
     return math.sqrt(power)
-
-
-def sampled_kt_c(capacitance, temperature_c):
-    """RMS noise that a switch leaves on a capacitance when it opens."""
-    if capacitance <= 0:
-        raise MeasureError(f"a sampling capacitance must be positive, not {capacitance!r}")
-    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
 
 
 def column_noise(output_rms, nominal_gain, sampled_rms=0.0):

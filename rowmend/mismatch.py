@@ -6,10 +6,10 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import roles, spice
+from . import readout, roles, spice
 
-RIG = spice.ROOT / "benches" / "rig"
-RIG_FILES = ("supply.spice", "column.spice", "trim_static.spice", "dark_test.spice", "dark_measure.spice")
+RIG = readout.RIG
+RIG_FILES = readout.STATIC_RIG
 CORE_PATH = "xcolumn.xamp.xcore"
 LABELS = {"pair_inp": "m1", "pair_inn": "m2", "load_diode": "m3", "load_out": "m4"}
 DIE_FIGURES = ("offset_mv", *(f"dvth_{label}_mv" for label in LABELS.values()), "gm1_us", "gm3_us", "k_off")
@@ -27,7 +27,6 @@ REMAINDER_SHARE = 0.1
 BUDGET_MV = 1.4
 LIMIT_MV = 3.0
 
-PRINTED = re.compile(r"^\s*(@?[A-Za-z_][\w.\[\]@:]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 
 
@@ -56,21 +55,15 @@ def die_deck(header, netlist, members, step=0.0):
     return "\n".join(lines) + "\n"
 
 
-def printed(text):
-    """{name in lower case: value} of every 'name = number' line, device probes included."""
-    return {match[1].lower(): float(match[2]) for match in map(PRINTED.match, text.split("\n")) if match}
-
-
 def read_die(header, netlist, folder, members, step, name):
     found = spice.run(die_deck(header, netlist, members, step), folder, name)
     if "offset_mv" not in found:
         raise spice.SpiceError(f"the read {name} printed no offset_mv")
-    probes = printed((Path(folder) / f"{name}.log").read_text())
     wanted = [probe(device, quantity) for role in roles.ROLES for device in members[role] for quantity in ("delvto", "gm")
               if quantity == "delvto" or role in ("pair_inp", "load_diode")]
-    if missing := [quantity for quantity in wanted if quantity.lower() not in probes]:
+    if missing := [quantity for quantity in wanted if quantity.lower() not in found]:
         raise spice.SpiceError(f"the read {name} printed no {missing[0]}")
-    return found["offset_mv"], {quantity: probes[quantity.lower()] for quantity in wanted}
+    return found["offset_mv"], {quantity: found[quantity.lower()] for quantity in wanted}
 
 
 def die_figures(members, base, plus, minus):
@@ -121,7 +114,10 @@ def die_log(path):
     path = Path(path)
     if not path.is_file():
         raise MismatchError(f"{path} is missing")
-    found = printed(path.read_text(errors="replace"))
+    try:
+        found = spice.values(path.read_text(errors="replace"))
+    except spice.SpiceError as error:
+        raise MismatchError(f"{path}: {error}") from None
     if missing := [name for name in DIE_FIGURES if name not in found]:
         raise MismatchError(f"{path} holds no {', '.join(missing)}")
     if bad := [name for name in DIE_FIGURES if not math.isfinite(found[name])]:

@@ -52,7 +52,7 @@ def step(folder):
     out_step = measure.value_at(times, out, final) - measure.value_at(times, out, sample)
     col_step = measure.value_at(times, col, final) - measure.value_at(times, col, sample)
     gain = -measure.gain(out_step, col_step)
-    settle = measure.tracking_settling_time(times, out, col, start, final, -gain)
+    settle = measure.settling_time(times, out, start, final, column=col, closed_gain=-gain)
     return {"gain": gain, "settle_us": settle * 1e6, "col_step_mv": col_step * 1e3, "out_step_mv": out_step * 1e3}
 
 

@@ -17,7 +17,6 @@ SETTLE = "3u"
 
 INCLUDE = re.compile(r"""(?im)^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""")
 SIM_ARGS = re.compile(r'(?im)^(\.model\s.*\bsim_args\s*=\s*\[\s*")([^"]+)(")')
-COSIM_FAILURE = re.compile(r"(?im)^.*message:.*(failed to|cannot open|mismatched).*$")
 
 
 def inlined(path, seen=()):
@@ -158,8 +157,6 @@ class Die:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_seconds.append(after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
 
-        if failure := COSIM_FAILURE.search((self.folder / f"{name}.log").read_text()):
-            raise spice.SpiceError(f"the trim register failed in read {self.runs}: {failure[0].strip()}")
         if "offset_mv" not in found:
             raise spice.SpiceError(f"read {self.runs} at code {code} printed no offset_mv")
         if self.logic and (loaded := loaded_code(found, vdd)) != code:

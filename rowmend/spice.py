@@ -7,10 +7,10 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@:]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|,|$)")
+VALUE = re.compile(r"^\s*(@?[A-Za-z_][\w.\[\]@:]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|,|$)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such vector|could not find a valid modelname|unable to open|"
-                   r"^\s*message:.*(failed to|cannot open|mismatched)", re.I)
+                   r"message:.*(failed to|cannot open|mismatched)", re.I)
 
 
 class SpiceError(RuntimeError):

@@ -58,20 +58,20 @@ def drifting_column(tau, drift=-0.4e3, gain=-4.0):
 
 def test_tracking_settling_follows_a_drifting_column():
     times, output, column = drifting_column(100e-9)
-    settle = measure.tracking_settling_time(times, output, column, 1e-6, 4e-6, -4.0)
+    settle = measure.settling_time(times, output, 1e-6, 4e-6, column=column, closed_gain=-4.0)
     assert settle == pytest.approx(100e-9 * math.log(1000), rel=0.02)
     assert measure.settling_time(times, output, 1e-6, 4e-6) > 2e-6
 
 
 def test_tracking_settling_with_the_wrong_sign_of_gain_sees_the_drift():
     times, output, column = drifting_column(100e-9)
-    assert measure.tracking_settling_time(times, output, column, 1e-6, 4e-6, 4.0) > 2e-6
+    assert measure.settling_time(times, output, 1e-6, 4e-6, column=column, closed_gain=4.0) > 2e-6
 
 
 def test_tracking_settling_refuses_a_column_of_another_length():
     times, output, column = drifting_column(100e-9)
     with pytest.raises(MeasureError):
-        measure.tracking_settling_time(times, output, column[:-1], 1e-6, 4e-6, -4.0)
+        measure.settling_time(times, output, 1e-6, 4e-6, column=column[:-1], closed_gain=-4.0)
 
 
 def test_gain_keeps_its_sign_and_size():
@@ -115,12 +115,6 @@ def test_noise_integration_refuses_a_band_outside_the_spectrum_and_negative_dens
         measure.integrated_noise([1, 10], [1e-9, 1e-9], 30, 1e9)
     with pytest.raises(MeasureError):
         measure.integrated_noise([1, 10, 100], [1e-9, -1e-9, 1e-9], 2, 50)
-
-
-def test_kt_c_of_one_picofarad_at_27_c():
-    assert measure.sampled_kt_c(1e-12, 27) == pytest.approx(64.4e-6, rel=0.01)
-    with pytest.raises(MeasureError):
-        measure.sampled_kt_c(0, 27)
 
 
 def test_column_noise_divides_the_output_by_the_gain_and_adds_powers():

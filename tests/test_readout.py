@@ -169,19 +169,6 @@ def test_a_read_without_its_offset_fails(tmp_path, monkeypatch):
         readout.Die(HEADER, CELLS, tmp_path).read(0)
 
 
-def test_a_failed_cosimulation_fails_the_read(tmp_path, monkeypatch):
-    runs = FakeRuns(monkeypatch)
-
-    def run(deck, folder, name):
-        found = runs.run(deck, folder, name)
-        (Path(folder) / f"{name}.log").write_text("Instance: atrim_register   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.\n")
-        return found
-
-    monkeypatch.setattr(readout.spice, "run", run)
-    with pytest.raises(SpiceError, match="trim register failed"):
-        readout.Die(HEADER, CELLS, tmp_path).read(0)
-
-
 # BENCH
 
 def test_the_residual_bench_prints_its_figure_and_code(tmp_path, monkeypatch, capsys):

@@ -33,9 +33,9 @@ def test_a_header_without_a_temperature_is_refused():
 def test_a_run_whose_cosimulation_fails_raises(tmp_path, monkeypatch):
     class Done:
         returncode = 0
-        stdout = "Message: d_cosim: cannot open build/rtl/trim_ctrl.vvp\noffset_mv = 0.1\n"
+        stdout = "Instance: atrim_register   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.\noffset_mv = 0.1\n"
         stderr = ""
 
     monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: Done())
-    with pytest.raises(SpiceError, match="cannot open"):
+    with pytest.raises(SpiceError, match="mismatched"):
         spice.run("* deck\n.end\n", tmp_path)

@@ -58,7 +58,7 @@ The residual row is run at tt only, at each of its four temperature and supply c
 specification sets it. The stretch row is printed and gates nothing. Rows that are not built yet stand in
 signoff/pending with their reasons, together with the core's layout and the four planted faults. The
 project's own rows (the readout's exposure window, the operating-point levels of the noise and loop benches,
-and the trim search's leak bench) are met at every corner. doc/first-cut.md has the operating points and the
+the trim search's leak bench, and the column load's capacitance) are met at every corner. doc/first-cut.md has the operating points and the
 headroom window, doc/mismatch.md the offset decomposition, and doc/datasheet.md the main curves.
 
 ## Set-up and use
