@@ -4,6 +4,7 @@ Rowmend loop: loop gain of the amplify phase at OUT by Tian's method, at the dar
 .include rig/trim_static.spice
 .include rig/pixel_readout.spice
 .param code=0 light=0
+.csparam supply={vdd}
 
 * CORE
 xcore vref x out_core vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss core
@@ -38,6 +39,8 @@ let const.out_level = out_read
 
 * AMPLIFY PHASE
 alter vrst dc = 0
+alter vrstd dc = $&supply
+alter vtest dc = 0
 alter vphi1x dc = 0
 alter vphi1o dc = 0
 alter vtie_pd dc = $&const.pd_level

@@ -47,6 +47,8 @@ let const.supply = v(vdd_source)[0]
 * about 90 uV at COL. gmin is lowered to 1 fS, so that only the model's own dark current is counted.
 option gmin=1e-15
 alter vrst dc = 0
+alter vrstd dc = $&const.supply
+alter vtest dc = 0
 alter vphi1x dc = 0
 alter vphi1o dc = 0
 alter vtie_pd dc = $&const.pd_level

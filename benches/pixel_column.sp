@@ -1,5 +1,5 @@
 pixel and column load readout
-.param reset_width=200n light=1.6n
+.param reset_width=500n flush_width=100n light=1.6n
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -7,18 +7,26 @@ iiref vdd iref 2u
 xbias iref vbn 0 bias
 
 * CONTROLS
-* two reset pulses of the same width, the first one before integration and the second one after the signal sample
+* Two flushed resets of the same width, the first one before integration and the second one after the signal
+* sample. Each opens with RSTD low and COL held at VREF for flush_width, as the column's TEST switch does.
 vrst rst_drive 0 pwl(0 0 50n 0 51n {vdd} {51n+reset_width} {vdd} {52n+reset_width} 0
 + 2400n 0 2401n {vdd} {2401n+reset_width} {vdd} {2402n+reset_width} 0)
 rrst rst_drive rst 1k
+vrstd rstd_drive 0 pwl(0 {vdd} 50n {vdd} 51n 0 {51n+flush_width} 0 {52n+flush_width} {vdd}
++ 2400n {vdd} 2401n 0 {2401n+flush_width} 0 {2402n+flush_width} {vdd})
+rrstd rstd_drive rstd 1k
+vtest test_drive 0 pwl(0 0 50n 0 51n {vdd} {51n+flush_width} {vdd} {52n+flush_width} 0
++ 2400n 0 2401n {vdd} {2401n+flush_width} {vdd} {2402n+flush_width} 0)
+rtest test_drive test 1k
+xtest col test vref 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsel sel_drive 0 pwl(0 0 1900n 0 1901n {vdd})
 rsel sel_drive sel 1k
 
 * LIGHT
-ilight pd 0 pulse(0 {light} 700n 1n 1n 1u 10u)
+ilight pd 0 pulse(0 {light} 800n 1n 1n 1u 10u)
 
 * PIXEL AND COLUMN
-xpixel col rst sel pd vdd 0 pixel
+xpixel col rst rstd sel pd vdd 0 pixel
 xload col vbn 0 colload
 
 * AMPLIFIER INPUT
@@ -30,7 +38,7 @@ vref vref 0 0.66
 * COLUMN CAPACITANCE PROBE
 vprobe probe_col 0 dc 0.45 ac 1
 xprobe_load probe_col vbn 0 colload
-xprobe_pixel probe_col 0 0 probe_pd probe_vdd 0 pixel
+xprobe_pixel probe_col 0 probe_vdd 0 probe_pd probe_vdd 0 pixel
 vprobe_pd probe_pd 0 1.1
 vprobe_vdd probe_vdd 0 {vdd}
 vprobe_cs probe_cs 0 dc 0.45 ac 1
@@ -47,32 +55,40 @@ set num_threads=1
 save v(col) v(pd) i(vdd) i(vprobe) i(vprobe_diode)
 
 * LIGHT CALIBRATION
-* The fall is measured from the first reset level, and three passes bring it to 0.25 V within a millivolt.
+* The fall is measured from the first reset level. It is affine in the light, because SEL rising onto the
+* low column pulls PD down through the follower's gate, so the passes after the first take the secant.
 * Results are kept in the const plot, because every tran opens a plot of its own.
 let light_now = 1.6e-9
 let light_used = 0
 let fall_used = 0
+let light_before = 0
+let fall_before = 0
 repeat 3
-  alterparam reset_width = 200n
+  alterparam reset_width = 500n
   alterparam light = $&const.light_now
   reset
-  tran 1n 3800n 0 1n
-  meas tran pd_dark find v(pd) at=690n
+  tran 1n 4100n 0 1n
+  meas tran pd_dark find v(pd) at=790n
   meas tran pd_signal find v(pd) at=2390n
+  let const.light_before = const.light_used
+  let const.fall_before = const.fall_used
   let const.light_used = const.light_now
   let const.fall_used = pd_dark - pd_signal
   let const.light_now = const.light_now * 0.25 / const.fall_used
+  if const.light_before > 0
+    let const.light_now = const.light_used + (0.25 - const.fall_used) * (const.light_used - const.light_before) / (const.fall_used - const.fall_before)
+  end
 end
 
 * MAIN READOUT
 meas tran col_signal find v(col) at=2390n
-meas tran pd_pulse find v(pd) at=2600n
+meas tran pd_pulse find v(pd) at=2900n
 let last = length(time) - 1
 let pd_reset = v(pd)[last]
 let col_reset = v(col)[last]
-meas tran col_before find v(col) at=3600n
+meas tran col_before find v(col) at=3900n
 let follower_gain = (col_reset - col_signal) / (pd_reset - pd_signal)
-meas tran idd avg i(vdd) from=2000n to=3800n
+meas tran idd avg i(vdd) from=2000n to=4100n
 let outside = abs(v(col) - col_reset) gt 0.25m
 let after = time gt 2400n
 let settle = vecmax(time * outside * after) - 2400.5n

@@ -8,9 +8,9 @@ Rowmend readout: a bright row then a dark row through the pixel, with the trim c
 * Code 33 raises OUT by one step (about 0.5 mV at COL). The nominal die needs no trim, so the code stands
 * for a trimmed die and sets the first and the last bit shifted in.
 * The light is fixed, because the register allows one analysis and so no calibration runs as in step.sp.
-* 7.6 nA gives 0.24 V at COL at ff_hot, the corner with the most step per light, and 0.15 to 0.2 V at the
-* others, so no corner is driven past full scale.
-.param code=33 light=7.6n
+* 8.8 nA for 0.2 us gives 0.24 V at COL at ff_hot, the corner with the most step per light, and 0.17 to
+* 0.21 V at the others, so no corner is driven past full scale.
+.param code=33 light=8.8n
 
 * The d_cosim register runs once per process, so this is the deck's only analysis and .control holds no run.
 .tran 1n {t_end}
@@ -29,12 +29,6 @@ Rowmend readout: a bright row then a dark row through the pixel, with the trim c
 .meas tran col_read_dark avg v(xcolumn.col) from={t_dark+t_read} to={t_end}
 .meas tran out_read_dark avg v(out) from={t_dark+t_read} to={t_end}
 .meas tran vrefout_dark avg v(vrefout) from={t_dark+t_read} to={t_end}
-
-* EXPOSURE AGAINST THE AMPLIFIER
-* The amplifier holds a row from PHI1X falling to the end of its read. The light must fall outside that
-* window, so that rows can expose in parallel while the column reads another row.
-.meas tran exposure_overlap_us param='max(0, min(t_light_end, t_row) - max(t_light, t_x))*1e6'
-.meas tran amplifier_busy_us param='(t_row - t_x)*1e6'
 
 .control
 set num_threads=1

@@ -3,47 +3,44 @@ Rowmend step: a 0.25 V light step through the pixel into the next stage's load
 .include rig/column.spice
 .include rig/trim_static.spice
 .include rig/pixel_readout.spice
-.param code=0 light=8n
+.param code=0 light=7n
+.csparam signal_time={t_rst - 50n}
+.csparam level_time={t_end}
 
 .control
 set num_threads=1
-save out xcolumn.col
+save out xcolumn.col xcolumn.xamp.x
 
 * LIGHT FOR A 0.25 V STEP
-* The step at COL is affine in the light, so two runs give the light for 0.25 V by the secant.
+* The flushed reset leaves the same level after the exposure and after the read, so the step at COL is
+* proportional to the light, and one run from a fresh reset gives the light for 0.25 V.
 * Results are kept in the const plot, because every tran opens a plot of its own.
-let light_first = 8e-9
-let light_second = 11e-9
-let step_first = 0
-let step_second = 0
+let light_first = 7e-9
 let light_step = 0
 let column_low = 0
 alterparam light = $&const.light_first
 reset
 tran 1n 3u
-meas tran signal find v(xcolumn.col) at=1.15u
-meas tran level find v(xcolumn.col) at=3u
-let const.step_first = level - signal
-alterparam light = $&const.light_second
-reset
-tran 1n 3u
-meas tran signal find v(xcolumn.col) at=1.15u
-meas tran level find v(xcolumn.col) at=3u
-let const.step_second = level - signal
-let const.light_step = const.light_first + (0.25 - const.step_first)*(const.light_second - const.light_first)/(const.step_second - const.step_first)
+meas tran signal find v(xcolumn.col) at=$&signal_time
+meas tran level find v(xcolumn.col) at=$&level_time
+let const.light_step = const.light_first*0.25/(level - signal)
 let light_na = const.light_step*1e9
 echo "light_na = $&light_na"
 
 * STEP
+* The flush takes COL to VREF and OUT out of its range, so the excursion is printed with the settling.
 alterparam light = $&const.light_step
 reset
 tran 1n 3u
 wrdata step.txt v(out) v(xcolumn.col)
+meas tran out_max max v(out) from=$&signal_time to=$&level_time
+meas tran out_min min v(out) from=$&signal_time to=$&level_time
+meas tran x_min min v(xcolumn.xamp.x) from=$&signal_time to=$&level_time
 
 * HEADROOM OF THE COLUMN
 * COL is lowest at the bright sample, where the sink must still be saturated. The sink's saturation
 * voltage is read at the operating point, because it hardly moves with its drain in weak inversion.
-meas tran column_low find v(xcolumn.col) at=1.15u
+meas tran column_low find v(xcolumn.col) at=$&signal_time
 let const.column_low = column_low
 save @m.xcolumn.xload.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
 op

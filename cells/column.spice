@@ -1,6 +1,6 @@
 .include scamp.spice
-.subckt column VDD VSS VREF VREFOUT IREF RST SEL PHI1X PHI1O TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT PD
-xpixel COL RST SEL PD VDD VSS pixel
+.subckt column VDD VSS VREF VREFOUT IREF RST RSTD SEL PHI1X PHI1O TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT PD
+xpixel COL RST RSTD SEL PD VDD VSS pixel
 xload COL VBN VSS colload
 xbias IREF VBN VSS bias
 xamp COL OUT VREF VREFOUT PHI1X PHI1O TEST VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS scamp

@@ -126,10 +126,4 @@ xsink1_0 sink1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2
 xsink1_1 sink1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xsink0_0 sink0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* WIRE ESTIMATES
-cwire_inn INN VSS 5f
-cwire_out OUT VSS 10f
-cwire_diode diode VSS 5f
-cwire_tail tail VSS 5f
-cwire_trim trim_sum VSS 3f
 .ends core

@@ -1,9 +1,10 @@
-.subckt pixel COL RST SEL PD VDD VSS
+.subckt pixel COL RST RSTD SEL PD VDD VSS
 
 * RESET
-* soft reset with RST at VDD, so PD rises to about VDD - Vth and then creeps in weak inversion
-* L = 0.5 keeps its off leakage below the photodiode's own
-xreset VDD RST PD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Flushed reset. With RSTD low and RST at VDD the device carries about 90 uA (gm/ID table, tt), so PD is
+* at VSS within a few nanoseconds whatever it held. RSTD back at VDD then ends the reset softly in weak
+* inversion from that same start. L = 0.5 keeps its off leakage below the photodiode's own.
+xreset RSTD RST PD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FOLLOWER
 * 4 uA at 2 um gives gm near 60 uS, so COL settles in tens of ns on 2 pF; its gate adds under 1 fF to PD

@@ -7,14 +7,16 @@ xcore VREF X OUT VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS core
 .subckt scnet COL X OUT VREF VREFOUT PHI1X PHI1O TEST VDD VSS
 
 * SAMPLING CAPACITOR
-* Four 200 fF units (w = l = 9.85 um) and a piece of about 70 fF. The piece matches Cgd2 and the X to OUT wire
-* (Cs = 4 Cf') and adds about 4% for the OTA's finite gain, 1/(A beta) with A near 42 dB and beta 0.15.
+* Four 200 fF units (w = l = 9.85 um) and a piece of about 85 fF. The piece matches Cgd2 and the X to OUT coupling
+* of the extracted core (Cs = 4 Cf') and adds about 4% for the OTA's finite gain, 1/(A beta) with A near 42 dB and
+* beta 0.15. It is sized so that the lowest gain (ff, 70 C, 1.7 V, low caps) and the highest (ss_cold) keep about
+* the same margin to the gain row.
 * Bottom plates (c1) face COL, a driven node, to keep their parasitic out of the ratio.
 xcs1 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcs2 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcs3 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcs4 X COL sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcs5 X COL sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xcs5 X COL sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
 * FEEDBACK CAPACITOR
 xcf X OUT sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -2,8 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first cut, by reading and hand arithmetic, with each
-finding worked as a concrete failing case. The table keeps every finding with its fix and the bench or
-test that covers it. Figures in the last column come from the schematic.
+finding worked as a concrete failing case. The signal-first readout as built was then reviewed (cases 13
+to 16), and the flushed reset that answers case 13 was reviewed once more before it was built, from the
+specification and the changed plan only, with small ngspice probes of a pixel written from the plan's
+sizes (cases 17 to 21). The table keeps every finding with its fix and the bench or test that covers it.
+Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 21 come from the
+schematic pixel and amplifier on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +67,7 @@ test that covers it. Figures in the last column come from the schematic.
      - A reset-first readout keeps X's reset charge from a row's reset to its read, so the column can expose one of its 1024 rows at a time (1.25 ms a row at 1 pA for 0.25 V on 5 fF).
      - major
      - The readout is signal-first. The exposed level is sampled on X, the pixel is reset, and OUT falls by four times the step from its own reference VREFOUT through a pfet switch, while X and INP stay at VREF.
-     - readout bench, rows exposure_outside_readout, amplifier_busy and function
+     - frames bench, rows amplifier_busy (the hold from PHI1X falling to the end of the next stage's read, measured on the waveforms, 1.80 us), exposure_outside_readout (light against that hold, measured on the waveforms) and frame_reads; readout bench, row function. The first cut computed the first two rows from the bench's own timing parameters, so no circuit could fail them.
    * - 11
      - In .noise the photodiode has no DC path, so PD sinks, the follower turns off, COL collapses and the follower's and sink's noise is lost, while the OUT check still passes.
      - major
@@ -74,3 +78,48 @@ test that covers it. Figures in the last column come from the schematic.
      - major
      - A TEST switch holds COL at VREF, with SEL low, during every read of the search and in the offset, trim, residual and trimmed benches.
      - leak bench, rows search_leak_shift and search_column_held, and the dark_test rig of the offset, trim, residual and trimmed benches
+   * - 13
+     - The soft reset ends in weak inversion, so its level creeps as UT ln(accumulated reset time) and depends on what the pixel held before. Nine 3 us frames at tt read 38 mV for a bright frame after dark frames, 140 mV and 161 mV for the same light later, and 8.7 to 13.6 mV for dark frames after a bright one.
+     - blocker
+     - Flushed reset. The pixel's reset drain is a row line RSTD. In both resets of a frame RSTD is pulled to 0 V for 0.1 us while RST is high and TEST holds COL at VREF, then RSTD returns to VDD and the reset ends softly 0.4 us later from that same start.
+     - frames bench, rows lag and history at every corner. Today's pixel failed them at tt (lag 2.38%, history 4.93% of full scale, doc/failures/pixel-history.md); the flushed reset gives at most 0.45% and 0.005%.
+   * - 14
+     - VREFOUT was a DC source while VDD ramped from 0, so SO's source and M4's drains forward biased into the n-well at power-up, a few mA a column through the reference's 100 ohm.
+     - minor
+     - The references and every control of the dark-test rig ramp with the supply (benches/rig/power_ramp.spice). The README and the datasheet state VREFOUT <= VDD.
+     - powerup bench, rows powerup_vref and powerup_vrefout at every corner (at most 10.1 uA against 20 uA; 1243 uA from VREFOUT at tt in the old rig)
+   * - 15
+     - The trim search reads each code once and the benches are noiseless, but a tester's read carries 0.16 to 0.19 mV rms at COL. At 0.18 mV rms the 27 C residual's 3 sigma grows from 0.43 to 0.58 mV.
+     - minor
+     - The search is to average a stated number of reads a code, and the model is to give the residual against read noise and averaging. Both come with the model, which is not built yet.
+     - not covered yet; the model's rows stand in signoff/pending
+   * - 16
+     - The bias cell's comment claimed a 0.8 MHz filter pole, but about 6 pF of gates on VBN put it near 0.2 MHz, as the 3 us wait after a code load shows.
+     - minor
+     - Comment corrected (0.8 us time constant).
+     - none needed
+   * - 17
+     - A flush on RSTD alone still leaves the reset level depending on where COL is when RSTD returns, because COL slews at 2 V/us on 2 pF and pulls PD up through the follower while MRST is already in weak inversion. A 100 ns flush to 0 V read 48 to 129 mV of lag over the corners (probe).
+     - blocker
+     - TEST holds COL at VREF during the flush in both resets, so every soft phase starts from the same PD and COL.
+     - frames bench, rows lag and history at every corner
+   * - 18
+     - No flush level keeps the follower and the sink in saturation with the amplifier linear, because OUT can rise only 0.33 V (about 80 mV at COL). Every probe drove OUT to the rail during the reset.
+     - major
+     - The saturation-keeping option was dropped and the amplifier's recovery is part of the settling figure, timed from RST rising (0.77 to 0.83 us over the corners against 1 us). X stays at 0.63 V or above, so no junction at X is forward biased.
+     - step bench, rows gain and settling; readout bench, row function; frames bench, row frame_reads
+   * - 19
+     - The plan gave no order or length for RST, RSTD and the exposure's own reset. RSTD still low when RST falls clips the read, and an exposure opened by a reset unlike the one that is read (SEL low) reads about 0.36 V off.
+     - major
+     - One timing for both resets of a frame: RST and TEST rise as RSTD falls, RSTD and TEST return after 0.1 us, RST falls 0.4 us later. SEL is high in both, so the exposure opens with the same reset that is read.
+     - frames bench, rows lag, history and frame_reads
+   * - 20
+     - The column window at 1.7 V depends on the flush choice: the margin of the sink at the bright sample is 144 mV with a flush to 0 V or a clamp, 76 mV at 0.85 V and 27 mV with the column held at VREF (probe).
+     - minor
+     - With the flush to 0 V and TEST released 0.4 us before RST falls, COL settles to the pixel's own reset level. The step bench prints margin_column, 137 mV at ss_cold and 192 mV at ss_hot.
+     - step bench, margin_column at ss_cold and ss_hot
+   * - 21
+     - At ff_hot a reset that starts from COL near 0 V can take PD past VDD (1.934 V on 1.9 V in the probe), so RSTD's high level and noise enter the reset read.
+     - minor
+     - COL now starts every soft phase at VREF, and PD's reset level at ff_hot is 1.478 V. MSEL's headroom near the top of the range at ff_hot was not run.
+     - frames bench at ff_hot; MSEL headroom not covered

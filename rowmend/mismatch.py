@@ -17,8 +17,16 @@ DIE_FIGURES = ("offset_mv", *(f"dvth_{label}_mv" for label in LABELS.values()), 
 # Pair threshold step for the offset factor, +STEP/2 on M2 and -STEP/2 on M1 (V)
 STEP = 1e-3
 
-# Pelgrom coefficients of the kit's threshold mismatch (mV um)
-PELGROM_MV_UM = {"nfet_01v8_lvt": 5.456, "pfet_01v8": 5.856}
+# Pelgrom coefficients of the kit's threshold mismatch (mV um), the sw_mm_vth0_* parameters of
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+PELGROM_MV_UM = {"nfet_01v8_lvt": 5.456, "nfet_01v8": 3.356, "pfet_01v8": 5.856}
+
+
+def size_factor(model, width, length):
+    """The factor by which models_fet.spice scales a device's mismatch draw for its size (1 where it adds the draw unscaled)."""
+    if model == "nfet_01v8":
+        return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    return 1.0
 
 # The remainder's sigma may be at most this share of the offset sigma
 REMAINDER_SHARE = 0.1
@@ -99,6 +107,8 @@ def die():
         plus = read_die(header, netlist, folder, members, STEP, "pair_up")
         minus = read_die(header, netlist, folder, members, -STEP, "pair_down")
         figures = die_figures(members, base, plus, minus)
+        if os.environ.get("SIGNOFF_SEED"):
+            check_drawn({"die": figures})
     except (roles.RoleError, spice.SpiceError, MismatchError, OSError) as error:
         print(f"Error: {error}")
         return 1
@@ -162,12 +172,28 @@ def decompose(dies, k_off):
 
 
 def pelgrom_mv(members, role_a, role_b):
-    """Sigma of the threshold difference between two roles, in mV, from their summed gate areas."""
-    models = {device.model for role in (role_a, role_b) for device in members[role]}
-    if len(models) != 1 or (model := models.pop()) not in PELGROM_MV_UM:
-        raise MismatchError(f"the roles {role_a} and {role_b} need one model with a known Pelgrom coefficient, not {sorted(models)}")
-    areas = [sum(device.area for device in members[role]) for role in (role_a, role_b)]
-    return PELGROM_MV_UM[model] * math.sqrt(1 / areas[0] + 1 / areas[1])
+    """Sigma of the threshold difference between two roles' area-weighted means, in mV."""
+    models = sorted({device.model for role in (role_a, role_b) for device in members[role]})
+    if len(models) != 1 or models[0] not in PELGROM_MV_UM:
+        raise MismatchError(f"the roles {role_a} and {role_b} are made of {', '.join(models) or 'no model'}, and need one model "
+                            f"with a known Pelgrom coefficient ({', '.join(PELGROM_MV_UM)})")
+    variance = 0.0
+    for role in (role_a, role_b):
+        area = sum(device.area for device in members[role])
+        if area <= 0:
+            raise MismatchError(f"the role {role} has no gate area")
+        # Each finger draws A/sqrt(its area), and the role's mean weights it by its area.
+        draws = sum(device.area * size_factor(device.model, device.width, device.length) ** 2 for device in members[role])
+        variance += draws / area ** 2
+    return PELGROM_MV_UM[models[0]] * math.sqrt(variance)
+
+
+def check_drawn(dies):
+    """Fails when no die has a threshold shift on M1 to M4, as with a model library that draws its mismatch elsewhere."""
+    if dies and all(figures[f"dvth_{label}_mv"] == 0 for figures in dies.values() for label in LABELS.values()):
+        where = "the die" if len(dies) == 1 else f"all {len(dies)} dies"
+        raise MismatchError(f"the threshold shifts of M1 to M4 are zero on {where}, so the models draw their mismatch "
+                            "outside delvto and the offset cannot be split into its parts")
 
 
 def summary(rows, dies, members, k_off, nominal_mv):
@@ -186,6 +212,7 @@ def summary(rows, dies, members, k_off, nominal_mv):
         "load_pelgrom_mv": k_off * ratio * pelgrom_mv(members, "load_diode", "load_out"),
         "pair_area_um2": sum(device.area for device in members["pair_inp"]),
         "load_area_um2": sum(device.area for device in members["load_diode"]),
+        "models": sorted({device.model for role in roles.ROLES for device in members[role]}),
     }
     found["pelgrom_mv"] = math.hypot(found["pair_pelgrom_mv"], found["load_pelgrom_mv"])
     found["dominant"] = "pair" if pair >= load else "load"
@@ -229,11 +256,16 @@ def document(rows, found, run, netlist):
     names = {"pair": "input pair (M1, M2)", "load": "load mirror (M3, M4)"}
     verdict = "within" if found["offset_sigma_mv"] <= BUDGET_MV else "above"
     expected = "within" if found["pelgrom_mv"] <= BUDGET_MV else "above"
+    if netlist == "schematic":
+        source = "the schematic netlists of every cell"
+    else:
+        source = f"the core's layout, {netlist}, and the schematic netlists of the other cells"
+    coefficients = " and ".join(f"{PELGROM_MV_UM[model]} mV um for {model}" for model in found["models"])
     lines = [
         "# Column offset mismatch",
         "",
         "This note and mismatch.png are generated by `make mismatch` (`python3 -m rowmend.mismatch`). "
-        f"The figures come from the {netlist} netlists at tt (1.8 V, 27 C), {found['dies']} dies of the mismatch bench "
+        f"The figures come from {source} at tt (1.8 V, 27 C), {found['dies']} dies of the mismatch bench "
         f"with the seeds 1 to {found['dies']} (run folder `{run}`) and its nominal die.",
         "",
         "## Method",
@@ -245,7 +277,8 @@ def document(rows, found, run, netlist):
         "- load part = k_off (gm3/gm1) (dVth(M4) - dVth(M3))",
         "",
         "M1 is gated by INP and drains onto the diode node, M2 is gated by INN and drains onto OUT, M3 is the mirror's "
-        "diode and M4 its output device. The devices are found by their nets, and the fingers of each role are averaged by area. "
+        "diode and M4 its output device. The devices are found by their nets, whichever diffusion an extraction names first, "
+        "and the fingers of each role are averaged by area. "
         "A positive shift raises the threshold of an nfet and lowers the magnitude of a pfet's, so a positive shift of M2 "
         "or of M4 raises OUT. The ratio gm3/gm1 is read for each die at the end of its readout.",
         "",
@@ -267,9 +300,8 @@ def document(rows, found, run, netlist):
         f"| gm3/gm1, mean | {found['gm_ratio']:.3f} | |",
         f"| correlation of the parts | {found['correlation']:.2f} | 0 |",
         "",
-        f"Pelgrom's sigma takes {PELGROM_MV_UM['nfet_01v8_lvt']} mV um for nfet_01v8_lvt and {PELGROM_MV_UM['pfet_01v8']} mV um "
-        f"for pfet_01v8 over the square root of one side's gate area ({found['pair_area_um2']:g} um2 for the pair, "
-        f"{found['load_area_um2']:g} um2 for the mirror), times the square root of 2, then through the mean gm3/gm1 and k_off. "
+        f"Pelgrom's sigma takes {coefficients} (the kit's sw_mm_vth0 parameters) over the square root of one side's "
+        f"gate area ({found['pair_area_um2']:g} um2 for the pair, {found['load_area_um2']:g} um2 for the mirror), times the square root of 2, then through the mean gm3/gm1 and k_off. "
         f"A sigma from {found['dies']} dies is itself uncertain by about {1 / math.sqrt(2 * (found['dies'] - 1)):.0%}.",
         "",
         f"The parts must sum to the offset less its mean. The remainder's sigma may be at most {REMAINDER_SHARE:.0%} "
@@ -307,12 +339,13 @@ def document(rows, found, run, netlist):
     return "\n".join(lines) + "\n"
 
 
-def netlist_kind(folder):
-    """schematic or the extraction's name, from the netlist files that signoff left in a run folder."""
-    kinds = {path.name.split(".")[1] for path in (Path(folder) / "netlists").glob("*.*.spice")}
-    if len(kinds) != 1:
-        raise MismatchError(f"{Path(folder) / 'netlists'} holds netlists of the kinds {sorted(kinds)}, not of one kind")
-    return kinds.pop()
+def netlist_kind(text):
+    """How the core's netlist in a die's cells.spice was made: "schematic", or "extracted by" and the extractor."""
+    if match := re.search(r"^\* core, (extracted by .+?)\s*$", text, re.M | re.I):
+        return match[1]
+    if re.search(r"^\.subckt\s+core\s", text, re.M | re.I):
+        return "schematic"
+    raise MismatchError("the netlist holds no subcircuit core")
 
 
 def report(runs, doc, corner="tt", count=30):
@@ -322,10 +355,12 @@ def report(runs, doc, corner="tt", count=30):
     if len(logs) != count:
         raise MismatchError(f"{runs / 'dies'} holds {len(logs)} {corner} dies, not {count}")
     dies = {number: die_log(path) for number, path in logs.items()}
+    check_drawn(dies)
     cells = next(iter(logs.values())).parent / "cells.spice"
     if not cells.is_file():
         raise MismatchError(f"{cells} is missing")
-    members = roles.roles(cells.read_text())
+    text = cells.read_text()
+    members = roles.roles(text)
 
     rows = decompose(dies, nominal["k_off"])
     found = summary(rows, dies, members, nominal["k_off"], nominal["offset_mv"])
@@ -334,7 +369,7 @@ def report(runs, doc, corner="tt", count=30):
 
     doc.mkdir(parents=True, exist_ok=True)
     plot(rows, found, doc / "mismatch.png")
-    (doc / "mismatch.md").write_text(document(rows, found, runs / "dies", netlist_kind(runs / "dies")))
+    (doc / "mismatch.md").write_text(document(rows, found, runs / "dies", netlist_kind(text)))
     return rows, found
 
 

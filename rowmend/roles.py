@@ -36,6 +36,20 @@ def number(text):
     return float(match[1]) * SCALE[match[2].lower()]
 
 
+def net(node):
+    """A node's net in lower case. An RC extraction names the pieces of a net NET__1, NET__2 and so on."""
+    return node.lower().split("__")[0]
+
+
+def across(device, node):
+    """The diffusion of a device opposite node, or None. An extraction may write either diffusion first."""
+    if device.drain == node:
+        return device.source
+    if device.source == node:
+        return device.drain
+    return None
+
+
 def subcircuits(text):
     """{name in lower case: (ports, [lines])} of a SPICE netlist, with continuations joined and comments dropped."""
     joined = []
@@ -80,7 +94,7 @@ def devices(lines):
         settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         if "w" not in settings or "l" not in settings:
             raise RoleError(f"the device {words[0]} gives no w or l: {line!r}")
-        drain, gate, source, body = (node.lower() for node in nodes[:4])
+        drain, gate, source, body = (net(node) for node in nodes[:4])
         multiplier = number(settings.get("m", "1")) * number(settings.get("mult", "1"))
         found.append(Device(words[0].lower(), model.split("__")[-1], drain, gate, source, body,
                             number(settings["w"]), number(settings["l"]), multiplier))
@@ -96,18 +110,27 @@ def roles(text, cell="core"):
     for port in ("inp", "inn", "out"):
         if port not in ports:
             raise RoleError(f"the subcircuit {cell} has no port {port.upper()}")
-    every = devices(lines)
+    every = [device for device in devices(lines) if device.drain != device.source]
+
+    # INPUT PAIR
     pair = [device for device in every if device.model.startswith("nfet_")]
-    found = {"pair_inp": [d for d in pair if d.gate == "inp"], "pair_inn": [d for d in pair if d.gate == "inn" and d.drain == "out"]}
-    diodes = {device.drain for device in found["pair_inp"]}
+    found = {"pair_inn": [device for device in pair if device.gate == "inn" and across(device, "out")]}
+    tails = {across(device, "out") for device in found["pair_inn"]}
+    if len(tails) > 1:
+        raise RoleError(f"the devices gated by INN join OUT to several nets: {sorted(tails)}")
+    tail = tails.pop() if tails else None
+    found["pair_inp"] = [device for device in pair if device.gate == "inp" and (tail is None or across(device, tail))]
+    diodes = {across(device, tail) if tail else device.drain for device in found["pair_inp"]}
     if len(diodes) > 1:
         raise RoleError(f"the devices gated by INP drain onto several nets: {sorted(diodes)}")
     diode = diodes.pop() if diodes else None
     if diode == "out":
         raise RoleError("the devices gated by INP drain onto OUT, so the core has no diode node")
-    loads = [device for device in every if device.model.startswith("pfet_") and device.gate == diode]
-    found["load_diode"] = [d for d in loads if d.drain == diode]
-    found["load_out"] = [d for d in loads if d.drain == "out"]
+
+    # LOAD MIRROR
+    loads = [device for device in every if device.model.startswith("pfet_") and diode and device.gate == diode]
+    found["load_diode"] = [device for device in loads if across(device, diode) and not across(device, "out")]
+    found["load_out"] = [device for device in loads if across(device, "out") and not across(device, diode)]
     if missing := [role for role in ROLES if not found[role]]:
         raise RoleError(f"no device of {cell} takes the role {', '.join(missing)}")
     return found

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from rowmend import mismatch
-from rowmend.mismatch import MismatchError, decompose, die_figures, die_log, main, pelgrom_mv, probe
+from rowmend.mismatch import MismatchError, check_drawn, decompose, die_figures, die_log, main, netlist_kind, pelgrom_mv, probe
 from rowmend.roles import roles
 
 CASES = Path(__file__).parent / "cases"
@@ -52,6 +52,42 @@ def test_pelgrom_sigma_of_the_case_core():
     members = roles((CASES / "core_schematic.spice").read_text())
     assert pelgrom_mv(members, "pair_inp", "pair_inn") == pytest.approx(5.456 * (2 / 100) ** 0.5)
     assert pelgrom_mv(members, "load_diode", "load_out") == pytest.approx(5.856 * (2 / 200) ** 0.5)
+
+
+def test_pelgrom_sigma_weights_unequal_fingers_by_area():
+    members = roles((CASES / "core_extracted.spice").read_text())
+    assert pelgrom_mv(members, "pair_inp", "pair_inn") == pytest.approx(5.456 * (1 / 96 + 1 / 48) ** 0.5)
+
+
+def test_pelgrom_sigma_of_an_nfet_01v8_pair_takes_its_size_factor():
+    text = (CASES / "core_schematic.spice").read_text().replace("nfet_01v8_lvt", "nfet_01v8")
+    members = roles(text)
+    assert pelgrom_mv(members, "pair_inp", "pair_inn") == pytest.approx(0.47116, rel=1e-4)
+
+
+def test_pelgrom_error_names_the_models():
+    text = (CASES / "core_schematic.spice").read_text()
+    with pytest.raises(MismatchError, match="made of nfet_03v3_nvt, and need"):
+        pelgrom_mv(roles(text.replace("nfet_01v8_lvt", "nfet_03v3_nvt")), "pair_inp", "pair_inn")
+    mixed = text.replace("xm2 OUT INN tail VSS sky130_fd_pr__nfet_01v8_lvt", "xm2 OUT INN tail VSS sky130_fd_pr__nfet_01v8")
+    with pytest.raises(MismatchError, match="made of nfet_01v8, nfet_01v8_lvt, and"):
+        pelgrom_mv(roles(mixed), "pair_inp", "pair_inn")
+
+
+def test_dies_with_no_drawn_shift_fail():
+    with pytest.raises(MismatchError, match="zero on all 2 dies"):
+        check_drawn({1: figures(1.0, 0, 0, 0, 0), 2: figures(-1.0, 0, 0, 0, 0)})
+    with pytest.raises(MismatchError, match="zero on the die"):
+        check_drawn({"die": figures(1.0, 0, 0, 0, 0)})
+    check_drawn({1: figures(1.0, 0, 0, 0, 0), 2: figures(-1.0, 0, 0, 0.2, 0)})
+    check_drawn({1: figures(1.0, 0, 0, 0.2, 0), 2: figures(-1.0, 0, 0, 0, 0)})
+
+
+def test_the_netlist_kind_is_read_from_the_cells():
+    assert netlist_kind((CASES / "core_extracted.spice").read_text()) == "extracted by Magic"
+    assert netlist_kind((CASES / "core_schematic.spice").read_text()) == "schematic"
+    with pytest.raises(MismatchError, match="no subcircuit core"):
+        netlist_kind("* pixel\n.subckt pixel COL\n.ends\n")
 
 
 # DIE
@@ -124,12 +160,12 @@ def test_a_missing_or_garbled_die_log_fails():
         die_log(CASES / "mismatch_garbled.log")
 
 
-def run_folder(root, dies):
+def run_folder(root, dies, cells="core_schematic.spice"):
     write_log(root / "nominal" / "spec" / "mismatch" / "tt" / "command.log", figures(-6.7, 0, 0, 0, 0))
     for number, values in dies.items():
         folder = root / "dies" / "spec" / "mismatch" / f"tt_sample_{number}"
         write_log(folder / "command.log", values)
-        shutil.copy(CASES / "core_schematic.spice", folder / "cells.spice")
+        shutil.copy(CASES / cells, folder / "cells.spice")
     (root / "dies" / "netlists").mkdir(parents=True)
     (root / "dies" / "netlists" / "core.schematic.spice").write_text("")
 
@@ -144,7 +180,7 @@ def test_report_writes_the_note_and_the_plot(tmp_path):
     run_folder(tmp_path, consistent_dies())
     assert main(["--runs", str(tmp_path), "--doc", str(tmp_path / "doc"), "--dies", "3"]) == 0
     note = (tmp_path / "doc" / "mismatch.md").read_text()
-    assert "schematic netlists" in note
+    assert "from the schematic netlists of every cell" in note
     assert "| 3 |" in note
     assert 0 < (tmp_path / "doc" / "mismatch.png").stat().st_size < 60_000
 
@@ -164,3 +200,20 @@ def test_report_fails_when_the_parts_do_not_sum(tmp_path, capsys):
     run_folder(tmp_path, dies)
     assert main(["--runs", str(tmp_path), "--doc", str(tmp_path / "doc"), "--dies", "3"]) == 1
     assert "remainder" in capsys.readouterr().err
+
+
+def test_report_names_an_extracted_core(tmp_path):
+    run_folder(tmp_path, consistent_dies(), cells="core_extracted.spice")
+    assert main(["--runs", str(tmp_path), "--doc", str(tmp_path / "doc"), "--dies", "3"]) == 0
+    note = (tmp_path / "doc" / "mismatch.md").read_text()
+    assert "the core's layout, extracted by Magic, and the schematic netlists of the other cells" in note
+    assert "(96 um2 for the pair, 400 um2 for the mirror)" in note
+
+
+def test_report_fails_when_no_shift_was_drawn(tmp_path, capsys):
+    dies = {number: figures(offset, 0, 0, 0, 0) for number, offset in ((1, -6.0), (2, -7.5), (3, -6.6))}
+    run_folder(tmp_path, dies)
+    assert main(["--runs", str(tmp_path), "--doc", str(tmp_path / "doc"), "--dies", "3"]) == 1
+    error = capsys.readouterr().err
+    assert "zero on all 3 dies" in error
+    assert "remainder" not in error

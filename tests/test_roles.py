@@ -28,6 +28,22 @@ def test_fingers_are_found_and_averaged_by_area():
     assert area_average(reversed_shifts, found["pair_inp"]) == pytest.approx(2e-3)
 
 
+def test_an_extraction_with_either_diffusion_first_and_split_nets():
+    found = roles((CASES / "core_extracted.spice").read_text())
+    assert [d.name for d in found["pair_inp"]] == ["x0", "x2"]
+    assert [d.name for d in found["pair_inn"]] == ["x1", "x3"]
+    assert [d.name for d in found["load_diode"]] == ["x5", "x7"]
+    assert [d.name for d in found["load_out"]] == ["x6", "x8"]
+    assert area_average({"x0": 4e-3, "x2": -4e-3}, found["pair_inp"]) == pytest.approx(-2e-3)
+    assert area_average({"x0": -4e-3, "x2": 4e-3}, found["pair_inp"]) == pytest.approx(2e-3)
+
+
+def test_inn_devices_on_two_tails_fail():
+    text = (CASES / "core_extracted.spice").read_text().replace("X3 OUT__2 INN tail ", "X3 OUT__2 INN other ")
+    with pytest.raises(RoleError, match="several nets: \\['other', 'tail'\\]"):
+        roles(text)
+
+
 def test_an_unmapped_role_fails():
     with pytest.raises(RoleError, match="load_diode, load_out"):
         roles((CASES / "core_no_mirror.spice").read_text())

@@ -12,7 +12,7 @@ fi
 python3 -m pip install -q --disable-pip-version-check --no-warn-script-location -r requirements.txt
 
 # TOOLS THAT NO REGISTRY SERVES
-for tool in signoff ngspice iverilog vvp; do
+for tool in signoff ngspice iverilog vvp magic netgen klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT holds no sky130A" >&2; exit 1; }

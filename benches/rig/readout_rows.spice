@@ -1,11 +1,12 @@
 * A BRIGHT ROW THEN A DARK ROW THROUGH THE PIXEL
-* Each row opens the exposure with RST, samples the signal level on COL, then pulses RST so that COL rises
-* to the reset level and OUT falls by four times the step. The controls come up with the supply, as they
-* would from logic on the same rail.
+* Each row opens the exposure with a flushed reset, samples the signal level on COL, then resets again so
+* that COL rises to the reset level and OUT falls by four times the step. For each flush RSTD is low and
+* TEST holds COL at VREF. The controls come up with the supply, as they would from logic on the same rail.
 * The first row starts 3 us after the trim load, because switching the DAC groups kicks VBN and the bias
 * filter needs that long to bring the offset back within 0.05 mV.
 .param light=0 t_settle=3u t_bright={t_loaded+t_settle} t_row=3u t_dark={t_bright+t_row} t_end={t_dark+t_row}
-.param t_open=0.3u t_light=0.4u t_light_end=0.7u t_x=1u t_o=1.1u t_rst=1.2u t_rst_end=1.4u t_read=2.9u
+.param t_flush=0.1u t_soft=0.4u t_open={t_flush+t_soft} t_light=0.7u t_light_end=0.9u t_x=1.2u t_o=1.3u
+.param t_rst=1.4u t_rst_end={t_rst+t_flush+t_soft} t_read=2.9u
 
 * ROW CONTROLS
 vrst rst_source 0 pwl(0 0 {t_power} {vdd}
@@ -13,8 +14,17 @@ vrst rst_source 0 pwl(0 0 {t_power} {vdd}
 + {t_bright+t_rst_end} {vdd} {t_bright+t_rst_end+edge} 0
 + {t_dark} 0 {t_dark+edge} {vdd} {t_dark+t_open} {vdd} {t_dark+t_open+edge} 0
 + {t_dark+t_rst} 0 {t_dark+t_rst+edge} {vdd} {t_dark+t_rst_end} {vdd} {t_dark+t_rst_end+edge} 0)
+vrstd rstd_source 0 pwl(0 0 {t_power} {vdd}
++ {t_bright} {vdd} {t_bright+edge} 0 {t_bright+t_flush} 0 {t_bright+t_flush+edge} {vdd}
++ {t_bright+t_rst} {vdd} {t_bright+t_rst+edge} 0 {t_bright+t_rst+t_flush} 0 {t_bright+t_rst+t_flush+edge} {vdd}
++ {t_dark} {vdd} {t_dark+edge} 0 {t_dark+t_flush} 0 {t_dark+t_flush+edge} {vdd}
++ {t_dark+t_rst} {vdd} {t_dark+t_rst+edge} 0 {t_dark+t_rst+t_flush} 0 {t_dark+t_rst+t_flush+edge} {vdd})
 vsel sel_source 0 pwl(0 0 {t_power} {vdd})
-vtest test_source 0 0
+vtest test_source 0 pwl(0 0
++ {t_bright} 0 {t_bright+edge} {vdd} {t_bright+t_flush} {vdd} {t_bright+t_flush+edge} 0
++ {t_bright+t_rst} 0 {t_bright+t_rst+edge} {vdd} {t_bright+t_rst+t_flush} {vdd} {t_bright+t_rst+t_flush+edge} 0
++ {t_dark} 0 {t_dark+edge} {vdd} {t_dark+t_flush} {vdd} {t_dark+t_flush+edge} 0
++ {t_dark+t_rst} 0 {t_dark+t_rst+edge} {vdd} {t_dark+t_rst+t_flush} {vdd} {t_dark+t_rst+t_flush+edge} 0)
 
 * AMPLIFIER RESET
 vphi1x phi1x_source 0 pwl(0 0 {t_power} {vdd} {t_bright+t_x} {vdd} {t_bright+t_x+edge} 0
@@ -24,6 +34,7 @@ vphi1o phi1o_source 0 pwl(0 0 {t_power} {vdd} {t_bright+t_o} {vdd} {t_bright+t_o
 
 * SOURCE IMPEDANCE
 rrst rst_source rst 1k
+rrstd rstd_source rstd 1k
 rsel sel_source sel 1k
 rtest test_source test 1k
 rphi1x phi1x_source phi1x 1k

@@ -1,13 +1,14 @@
 * REFERENCES
 .param vref=0.66 vrefout_drop=0.33 iref=2u edge=2n
 * VREFOUT is referred to VDD, so OUT's dark level keeps M4's source-drain voltage, and the pair's drain
-* voltages keep their balance, over the supply range.
+* voltages keep their balance, over the supply range. Both references ramp with the supply, because VREFOUT
+* above VDD forward biases SO's source and M4's drains into the n-well.
 .param vrefout={vdd - vrefout_drop}
 vss vss 0 0
 iref vdd iref {iref}
-vref vref_source 0 {vref}
+vref vref_source 0 pwl(0 {supply_start*vref} {t_power} {vref})
 rref vref_source vref 100
-vrefout vrefout_source 0 {vrefout}
+vrefout vrefout_source 0 pwl(0 {supply_start*vrefout} {t_power} {vrefout})
 rrefout vrefout_source vrefout 100
 
 * NEXT STAGE

@@ -1,6 +1,7 @@
 * TRIM LOAD FROM POWER-UP
 * The bench sets .param code (0 to 63) and starts its readout after t_loaded.
-.param t_power=1u t_trim_assert=1.1u t_trim_release=1.2u t_trim_shift=1.3u
+.include power_ramp.spice
+.param t_trim_assert=1.1u t_trim_release=1.2u t_trim_shift=1.3u
 .param t_trim_clock=100n t_trim_edge=2n
 .param t_loaded={t_trim_shift + 7*t_trim_clock}
 
@@ -11,10 +12,6 @@
 .param trim_bit2={floor(code/4) - 2*floor(code/8)}
 .param trim_bit1={floor(code/2) - 2*floor(code/4)}
 .param trim_bit0={code - 2*floor(code/2)}
-
-* SUPPLY RAMP
-vvdd vdd_source 0 pwl(0 0 {t_power} {vdd})
-rdd vdd_source vdd 0.5
 
 * RESET
 * Icarus starts rst_n at 0 without an edge, so a reset held from time 0 would leave the register unknown.

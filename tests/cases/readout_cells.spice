@@ -1,5 +1,5 @@
 * pixel
-.subckt pixel COL RST SEL PD VDD VSS
+.subckt pixel COL RST RSTD SEL PD VDD VSS
 xfollower VDD PD SOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xselect COL SEL SOURCE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pixel

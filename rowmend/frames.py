@@ -1,0 +1,157 @@
+"""Post script of the frames bench: every read of one pixel over several frames against its own light."""
+
+import sys
+
+from . import measure
+from .post import columns, report
+
+NOMINAL_GAIN = 4.0
+FULL_SCALE = 1.0  # V at OUT
+BRIGHT_RANGE = (0.5, 1.05)  # of full scale, for the light's own step at COL
+LIGHT_FRACTION = 0.01  # of the brightest frame's light; a frame below it is dark
+SIGNALS = ("out", "vrefout", "col", "phi1x", "test", "read", "light")
+
+
+def crossings(times, values, level, rising):
+    """Times at which the waveform crosses level in one direction, by linear interpolation."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def average(times, values, start, end):
+    """Mean of the waveform from start to end by the trapezoid rule."""
+    inner = [(t, v) for t, v in zip(times, values) if start < t < end]
+    points = [(start, measure.value_at(times, values, start)), *inner, (end, measure.value_at(times, values, end))]
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def waveforms(path):
+    """{signal: values} and the times of frames.txt, which holds the SIGNALS against one time scale."""
+    data = columns(path, len(SIGNALS))
+    times = data[0]
+    if any(scale != times for scale in data[2::2]):
+        raise measure.MeasureError(f"{path} holds vectors of different time scales")
+    measure._series(times, times)
+    return times, dict(zip(SIGNALS, data[1::2]))
+
+
+def frames(times, wave):
+    """One dict a read: the sample, the read window, the hold, the light and the read.
+
+    A read is one window of the next stage's strobe. Its frame's signal sample is the last fall of PHI1X
+    before the window, and PHI1X must not rise again before the window ends. A frame with TEST high at its
+    sample is an offset read. The light's own step is COL just before the frame's light against COL at the
+    sample, and a dark frame's step is zero.
+    """
+    strobe, phi1x, light, test = wave["read"], wave["phi1x"], wave["light"], wave["test"]
+    starts = crossings(times, strobe, max(strobe) / 2, rising=True)
+    ends = crossings(times, strobe, max(strobe) / 2, rising=False)
+    if not starts:
+        raise measure.MeasureError("the read strobe never rises, so there is no read")
+    if len(starts) != len(ends) or any(end <= start for start, end in zip(starts, ends)):
+        raise measure.MeasureError(f"the read strobe rises {len(starts)} times and falls {len(ends)} times, not in pairs")
+    falls = crossings(times, phi1x, max(phi1x) / 2, rising=False)
+    rises = crossings(times, phi1x, max(phi1x) / 2, rising=True)
+    peak = max(light)
+    if peak <= 0:
+        raise measure.MeasureError("no frame has light")
+    threshold = LIGHT_FRACTION * peak
+    ons = crossings(times, light, threshold, rising=True)
+    offs = crossings(times, light, threshold, rising=False)
+    if light[0] > threshold:
+        ons.insert(0, times[0])
+    if len(offs) < len(ons):
+        offs.append(times[-1])
+    lit_spans = list(zip(ons, offs))
+
+    found = []
+    previous_end = times[0]
+    for start, end in zip(starts, ends):
+        samples = [fall for fall in falls if previous_end < fall < start]
+        if not samples:
+            raise measure.MeasureError(f"PHI1X does not fall between {previous_end * 1e6:.4g} us and the read at {start * 1e6:.4g} us")
+        sample = samples[-1]
+        release = next((rise for rise in rises if rise > sample), None)
+        if release is None or release < end:
+            raise measure.MeasureError(f"PHI1X rises before the read ending at {end * 1e6:.4g} us is over")
+
+        span = [index for index, moment in enumerate(times) if previous_end < moment <= end]
+        lit = [index for index in span if light[index] > threshold]
+        overlap = sum(max(0.0, min(off, end) - max(on, sample)) for on, off in lit_spans)
+        bright = any(times[index] < sample for index in lit)
+        step = 0.0
+        if bright:
+            before = max(lit[0] - 1, 0)
+            step = wave["col"][before] - measure.value_at(times, wave["col"], sample)
+        output = average(times, wave["out"], start, end) - average(times, wave["vrefout"], start, end)
+        held = measure.value_at(times, test, sample) > max(phi1x) / 2
+        found.append({"sample": sample, "end": end, "hold": end - sample, "overlap": overlap, "bright": bright,
+                      "step": step, "read": output, "offset": held})
+        previous_end = end
+    return found
+
+
+def figures(folder):
+    """Lag, history and the worst read in % of full scale, each read referred to the offset read before it.
+
+    Each read's error is OUT - VREFOUT, less the offset read, plus four times its light's own step at COL.
+    """
+    times, wave = waveforms(folder / "frames.txt")
+    everything = frames(times, wave)
+    if not everything[0]["offset"]:
+        raise measure.MeasureError("the first read is not an offset read with TEST high")
+    if any(frame["offset"] for frame in everything[1:]):
+        raise measure.MeasureError("TEST is high at the sample of a pixel's frame")
+    if everything[0]["bright"] or everything[0]["overlap"]:
+        raise measure.MeasureError("the offset read has light")
+    offset = everything[0]["read"]
+    found = everything[1:]
+    for frame in found:
+        frame["error"] = frame["read"] - offset + NOMINAL_GAIN * frame["step"]
+    full_column = FULL_SCALE / NOMINAL_GAIN
+    for number, frame in enumerate(found, 1):
+        if frame["bright"] and not BRIGHT_RANGE[0] <= frame["step"] / full_column <= BRIGHT_RANGE[1]:
+            raise measure.MeasureError(f"the light of frame {number} moved COL by {frame['step'] * 1e3:.4g} mV, "
+                                       f"outside {BRIGHT_RANGE[0]:g} to {BRIGHT_RANGE[1]:g} of full scale")
+
+    bright = [number for number, frame in enumerate(found) if frame["bright"]]
+    if not bright or bright[0] == 0:
+        raise measure.MeasureError("no full-scale frame follows dark frames")
+    if len(bright) < 2:
+        raise measure.MeasureError("no full-scale frame follows another one")
+    lagging = [number + 1 for number in bright if number + 1 < len(found) and not found[number + 1]["bright"]]
+    if not lagging:
+        raise measure.MeasureError("no dark frame follows a full-scale frame")
+
+    def pct(volts):
+        return abs(volts) / FULL_SCALE * 100
+
+    first = found[bright[0]]["error"]
+    result = {
+        "lag_pct": max(pct(found[number]["error"]) for number in lagging),
+        "history_pct": max(pct(found[number]["error"] - first) for number in bright[1:]),
+        "error_pct": max(pct(frame["error"]) for frame in found),
+        "hold_us": max(frame["hold"] for frame in everything) * 1e6,
+        "overlap_us": max(frame["overlap"] for frame in found) * 1e6,
+        "offset_mv": offset * 1e3,
+        "frame_count": len(found),
+    }
+    for number, frame in enumerate(found, 1):
+        result[f"frame{number}_read_mv"] = frame["read"] * 1e3
+        result[f"frame{number}_step_mv"] = frame["step"] * 1e3
+        result[f"frame{number}_error_pct"] = frame["error"] / FULL_SCALE * 100
+    return result
+
+
+def main():
+    return report(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rowmend import frames
+from rowmend.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+ROW = 3e-6
+EDGE = 2e-9
+VREFOUT = 1.47
+DARK = 0.75
+
+OFFSET = 0.004
+
+# An offset read, then five frames: dark, full scale, dark, full scale, dark. Each frame is
+# (light in nA, COL step in V, OUT - VREFOUT in V less the offset read).
+KNOWN = [(0, 0, 0.002), (6.5, 0.2, -0.79), (0, 0, -0.03), (6.5, 0.2, -0.77), (0, 0, -0.012)]
+
+
+def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, test_frames=1):
+    """frames.txt as wrdata writes it, from breakpoints: PHI1X falls at fall, light from 0.4 to 0.7 us,
+    COL falls by the step until 0.8 us and is reset from 1.2 to 1.4 us, the strobe reads from 2.9 us.
+    TEST is high over the first test_frames frames, which read offset."""
+    points = {}
+
+    def at(moment, **levels):
+        points.setdefault(round(moment, 15), {}).update(levels)
+
+    at(0, out=VREFOUT, col=DARK, phi1x=1.8, test=1.8 if test_frames else 0, read=0, light=0)
+    if test_frames:
+        at(test_frames * ROW, test=1.8)
+        at(test_frames * ROW + EDGE, test=0)
+    rows = [(0, 0, offset)] * test_frames + [(light, step, output + offset) for light, step, output in table]
+    for number, (light, step, output) in enumerate(rows):
+        start = number * ROW
+        at(start + fall, phi1x=1.8)
+        at(start + fall + EDGE, phi1x=0)
+        at(start + ROW, phi1x=0)
+        at(start + ROW + EDGE, phi1x=1.8)
+        at(start + 2.9e-6, read=0)
+        at(start + 2.9e-6 + EDGE, read=1.8)
+        at(start + ROW - EDGE, read=1.8)
+        at(start + ROW, read=0)
+        at(start + 0.4e-6, light=0, col=DARK)
+        at(start + 0.4e-6 + EDGE, light=light * 1e-9)
+        at(start + 0.7e-6, light=light * 1e-9)
+        at(start + 0.7e-6 + EDGE, light=0)
+        at(start + 0.8e-6, col=DARK - step)
+        at(start + 1.2e-6, col=DARK - step, out=VREFOUT)
+        at(start + 1.4e-6, col=DARK, out=VREFOUT + output)
+        at(start + ROW, out=VREFOUT + output)
+        at(start + ROW + EDGE, out=VREFOUT)
+    at(len(rows) * ROW + 50e-9, out=VREFOUT, col=DARK, phi1x=1.8, test=0, read=0, light=0)
+
+    times = sorted(points)
+    rows = []
+    for moment in times:
+        values = []
+        for signal in frames.SIGNALS:
+            if signal == "vrefout":
+                values.append(VREFOUT)
+                continue
+            known = [(t, points[t][signal]) for t in times if signal in points[t]]
+            after = next(index for index, (t, _) in enumerate(known) if t >= moment)
+            (t2, v2), (t1, v1) = known[after], known[max(after - 1, 0)]
+            values.append(v2 if t2 == moment or t2 == t1 else v1 + (v2 - v1) * (moment - t1) / (t2 - t1))
+        rows.append(" ".join(f"{moment:.12e} {value:.12e}" for value in values))
+    (folder / "frames.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_the_case_file_is_the_known_table(tmp_path):
+    write_frames(tmp_path)
+    assert (tmp_path / "frames.txt").read_text() == (CASES / "frames_known" / "frames.txt").read_text()
+
+
+def test_known_frames_give_their_figures():
+    figures = frames.figures(CASES / "frames_known")
+    # errors: OUT - VREFOUT + 4 x the light's own step, in % of 1 V
+    assert figures["frame_count"] == 5
+    assert figures["frame2_step_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["frame2_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["frame4_error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["lag_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["history_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["overlap_us"] == 0
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_the_hold_runs_from_the_fall_of_phi1x_to_the_end_of_the_read(tmp_path):
+    # PHI1X crosses half way 1 ns after its edge starts, and the strobe 1 ns before its fall ends
+    assert frames.figures(CASES / "frames_known")["hold_us"] == pytest.approx(1.998, abs=1e-9)
+    assert frames.figures(write_frames(tmp_path, fall=0.9e-6))["hold_us"] == pytest.approx(2.098, abs=1e-9)
+
+
+def test_reads_are_referred_to_the_offset_read(tmp_path):
+    # a larger offset moves every raw read with it, so no figure changes
+    figures = frames.figures(write_frames(tmp_path, offset=-0.02))
+    assert figures["lag_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["frame2_read_mv"] == pytest.approx(-810.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("test_frames, match", [(0, "not an offset read"), (2, "TEST is high")])
+def test_the_offset_read_must_come_first_and_alone(tmp_path, test_frames, match):
+    with pytest.raises(MeasureError, match=match):
+        frames.figures(write_frames(tmp_path, test_frames=test_frames))
+
+
+def test_a_read_that_answers_its_light_has_no_error(tmp_path):
+    table = [(0, 0, 0), (6.5, 0.2, -0.8), (0, 0, 0), (6.5, 0.2, -0.8), (0, 0, 0)]
+    figures = frames.figures(write_frames(tmp_path, table))
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["history_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-0.03, -0.012), (-0.012, -0.03)])
+def test_the_worst_lag_is_taken_in_either_order(tmp_path, first, second):
+    table = [KNOWN[0], KNOWN[1], (0, 0, first), KNOWN[3], (0, 0, second)]
+    assert frames.figures(write_frames(tmp_path, table))["lag_pct"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("later", [-0.77, -0.81])
+def test_history_keeps_its_sign_against_the_first_bright_frame(tmp_path, later):
+    # the first bright frame reads 1% short, the later one 3% short or 1% long
+    table = [KNOWN[0], KNOWN[1], KNOWN[2], (6.5, 0.2, later), KNOWN[4]]
+    expected = abs((later + 0.8) - 0.01) * 100
+    assert frames.figures(write_frames(tmp_path, table))["history_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.002, -0.05), (-0.05, 0.002)])
+def test_the_worst_read_is_taken_in_either_order(tmp_path, order):
+    table = [(0, 0, order[0]), KNOWN[1], KNOWN[2], KNOWN[3], (0, 0, order[1])]
+    assert frames.figures(write_frames(tmp_path, table))["error_pct"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_light_inside_the_hold_is_counted(tmp_path):
+    # the light falls through 1% of its level at 0.70198 us, so a sample at 0.601 us leaves 0.1 us inside the hold;
+    # COL is then half way down a 0.4 V fall
+    table = [(0, 0, 0), (6.5, 0.4, -0.8), (0, 0, 0), (6.5, 0.4, -0.8), (0, 0, 0)]
+    figures = frames.figures(write_frames(tmp_path, table, fall=0.6e-6))
+    assert figures["overlap_us"] == pytest.approx(0.70198 - 0.601, abs=1e-5)
+
+
+@pytest.mark.parametrize("table, match", [
+    ([(0, 0, 0)] * 5, "no frame has light"),
+    ([(6.5, 0.2, -0.8), (0, 0, 0), (6.5, 0.2, -0.8)], "follows dark frames"),
+    ([(0, 0, 0), (6.5, 0.2, -0.8), (0, 0, 0)], "follows another"),
+    ([(0, 0, 0), (6.5, 0.2, -0.8), (6.5, 0.2, -0.8)], "no dark frame follows"),
+    ([(0, 0, 0), (6.5, 0.1, -0.4), (0, 0, 0), (6.5, 0.2, -0.8), (0, 0, 0)], "frame 2 moved COL by 100 mV"),
+])
+def test_a_sequence_that_cannot_be_judged_fails(tmp_path, table, match):
+    with pytest.raises(MeasureError, match=match):
+        frames.figures(write_frames(tmp_path, table))
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="frames.txt is missing"):
+        frames.figures(tmp_path)
+
+
+def test_a_garbled_file_fails():
+    with pytest.raises(MeasureError, match="not a row of numbers"):
+        frames.figures(CASES / "frames_garbled")
+
+
+def test_a_file_with_too_few_columns_fails(tmp_path):
+    lines = (CASES / "frames_known" / "frames.txt").read_text().splitlines()
+    (tmp_path / "frames.txt").write_text("\n".join(" ".join(line.split()[:10]) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="10 columns, not 14"):
+        frames.figures(tmp_path)
+
+
+def test_main_prints_figures_and_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
+    shutil.copytree(CASES / "frames_known", tmp_path, dirs_exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert frames.main() == 0
+    assert re.search(r"(?m)^lag_pct = 3$", capsys.readouterr().out)
+    (tmp_path / "frames.txt").unlink()
+    assert frames.main() == 1
+    assert "frames.txt is missing" in capsys.readouterr().out
