@@ -154,6 +154,12 @@ class Row:
         right = max(xs) if x_to is None else max(x_to, max(xs))
         hline(cell, MET1, left - 0.145, right + 0.145, y)
 
+    def trunks(self, cell, taps):
+        """A bus of each (net, y, trunk x) out to its met2 trunk, with the via onto it."""
+        for net, y, x in taps:
+            self.bus(cell, net, y, x_to=x)
+            via(cell, x, y)
+
     def head_bar(self, cell, side, first, last):
         """li bar over the heads of gates first..last on one side."""
         y = self.head_y(side)
@@ -488,12 +494,7 @@ def draw_core():
         drains = {"A": "diode", "B": "OUT"}
         row = matched_row(top, pair_x, row_y, 6.0, pattern, drains, "tail", "VSS",
                           ["top" if g == "A" else "bottom" for g in pattern])
-        row.bus(top, "diode", row_y + 1.0, x_to=X_DIODE)
-        row.bus(top, "tail", row_y + 3.0, x_to=X_TAIL)
-        row.bus(top, "OUT", row_y + 5.0, x_to=X_OUT)
-        via(top, X_DIODE, row_y + 1.0)
-        via(top, X_TAIL, row_y + 3.0)
-        via(top, X_OUT, row_y + 5.0)
+        row.trunks(top, [("diode", row_y + 1.0, X_DIODE), ("tail", row_y + 3.0, X_TAIL), ("OUT", row_y + 5.0, X_OUT)])
         a = [i for i, g in enumerate(pattern) if g == "A"]
         b = [i for i, g in enumerate(pattern) if g == "B"]
         inp_y = row.head_bar(top, "top", min(a), max(a))
@@ -528,12 +529,7 @@ def draw_core():
     for row_y, pattern in [(161.4, "BAAB"), (188.3, "ABBA")]:
         drains = {"A": "diode", "B": "OUT"}
         row = matched_row(top, pair_x, row_y, 25.0, pattern, drains, "VDD", "VDD", ["bottom"] * 4)
-        row.bus(top, "diode", row_y + 2.0, x_to=X_DIODE)
-        row.bus(top, "VDD", row_y + 12.5, x_to=X_VDD)
-        row.bus(top, "OUT", row_y + 23.0, x_to=X_OUT)
-        via(top, X_DIODE, row_y + 2.0)
-        via(top, X_VDD, row_y + 12.5)
-        via(top, X_OUT, row_y + 23.0)
+        row.trunks(top, [("diode", row_y + 2.0, X_DIODE), ("VDD", row_y + 12.5, X_VDD), ("OUT", row_y + 23.0, X_OUT)])
         y = row.head_bar(top, "bottom", 0, 3)
         for xm in (row.gate_centre(0), row.gate_centre(3)):
             mcon(top, xm, y)

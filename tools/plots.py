@@ -59,7 +59,7 @@ def main(arguments=None):
         axis.plot(codes, levels, marker=".", markersize=3, linewidth=0.8, label=corner)
     axis.set_xlabel("signed trim code")
     axis.set_ylabel("dark level at COL (mV)")
-    axis.set_title("Trim transfer, one die without mismatch (schematic)", fontsize=9)
+    axis.set_title("Trim transfer, one die without mismatch (extracted core)", fontsize=9)
     finish(figure, axis, doc / "trim.png")
 
     # STEP RESPONSE
@@ -69,7 +69,7 @@ def main(arguments=None):
     axis.plot([t * 1e6 for t in times], column, label="COL", linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Bright row at tt, 0.25 V at COL (schematic)", fontsize=9)
+    axis.set_title("Bright row at tt, 0.25 V at COL (extracted core)", fontsize=9)
     finish(figure, axis, doc / "step.png")
     return 0
 

@@ -15,7 +15,7 @@ Every block's shortest bench runs once at each crossing, without mismatch. The p
 
 ### pixel_column (pixel and column load)
 
-Made by `signoff sim build/crossings/crossings.toml pixel_column --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners-work/extracted/crossings/pixel_column -j 2`, from schematic netlists.
+Made by `signoff sim build/crossings/crossings.toml pixel_column --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners/crossings/pixel_column -j 2`, from schematic netlists.
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ Made by `signoff sim build/crossings/crossings.toml pixel_column --corner ss_0c_
 
 ### core_op (core)
 
-Made by `signoff sim build/crossings/crossings.toml core_op --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners-work/extracted/crossings/core_op -j 2 --schematic`, from schematic netlists.
+Made by `signoff sim build/crossings/crossings.toml core_op --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners/crossings/core_op -j 2 --schematic`, from schematic netlists.
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
@@ -47,101 +47,101 @@ No row judges this bench's figures yet.
 
 ### trim (trim DAC)
 
-Made by `signoff sim build/crossings/crossings.toml trim --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners-work/extracted/crossings/trim -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
+Made by `signoff sim build/crossings/crossings.toml trim --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners/crossings/trim -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| range up (mV) | 13.03 | 16.89 | 16.59 | 13.31 |
-| range down (mV) | 13.6 | 17.6 | 17.27 | 13.9 |
-| largest step (mV) | 0.443 | 0.5715 | 0.5605 | 0.4532 |
-| smallest step (mV) | 0.418 | 0.5407 | 0.5312 | 0.4273 |
+| range up (mV) | 13.14 | 17.04 | 16.74 | 13.42 |
+| range down (mV) | 13.71 | 17.75 | 17.42 | 14.02 |
+| largest step (mV) | 0.4467 | 0.5765 | 0.5655 | 0.457 |
+| smallest step (mV) | 0.4218 | 0.5453 | 0.536 | 0.431 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| trim_range_up | at least 9 | 13.0285 mV | ss_0c_1v7 | met |
-| trim_range_down | at least 9 | 13.5955 mV | ss_0c_1v7 | met |
-| trim_step | at most 0.8 | 0.5715 mV | ff_70c_1v7 | met |
+| trim_range_up | at least 9 | 13.13825 mV | ss_0c_1v7 | met |
+| trim_range_down | at least 9 | 13.71 mV | ss_0c_1v7 | met |
+| trim_step | at most 0.8 | 0.5765 mV | ff_70c_1v7 | met |
 
 ### step (amplifier)
 
-Made by `signoff sim build/crossings/crossings.toml step --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners-work/extracted/crossings/step -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
+Made by `signoff sim build/crossings/crossings.toml step --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners/crossings/step -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| gain | 3.961 | 3.931 | 3.963 | 3.924 |
-| settling to 0.1% (us) | 0.7705 | 0.7735 | 0.7805 | 0.7655 |
-| sink margin at the bright sample (V) | 0.137 | 0.3142 | 0.3144 | 0.1368 |
+| gain | 4.02 | 3.984 | 4.016 | 3.983 |
+| settling to 0.1% (us) | 0.7705 | 0.7605 | 0.7665 | 0.7645 |
+| sink margin at the bright sample (V) | 0.137 | 0.3143 | 0.3144 | 0.1369 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain | at least 3.88, at most 4.12 | 3.92437 | ss_0c_1v7_rc_low | met |
-| settling | at most 1 | 0.7805 us | ff_70c_1v7_rc_high | met |
-| gain_fast_low_supply | at least 3.88, at most 4.12 | 3.92437 | ss_0c_1v7_rc_low vdd=1.7 | met |
+| gain | at least 3.88, at most 4.12 | 4.01957 | ss_0c_1v7 | met |
+| settling | at most 1 | 0.7705 us | ss_0c_1v7 | met |
+| gain_fast_low_supply | at least 3.88, at most 4.12 | 4.01957 | ss_0c_1v7 vdd=1.7 | met |
 
 ### loop (amplifier loop)
 
-Made by `signoff sim build/crossings/crossings.toml loop --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners-work/extracted/crossings/loop -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
+Made by `signoff sim build/crossings/crossings.toml loop --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners/crossings/loop -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| phase margin (deg) | 86.6 | 85.79 | 86.07 | 86.43 |
-| unity-gain frequency, dark (MHz) | 2.759 | 2.563 | 2.609 | 2.698 |
+| phase margin (deg) | 86.82 | 86.02 | 86.32 | 86.64 |
+| unity-gain frequency, dark (MHz) | 2.739 | 2.543 | 2.59 | 2.678 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| stability | at least 60 | 85.7895 deg | ff_70c_1v7 | met |
-| loop_output_level_dark | at least -10, at most 10 | 0.00581341 mV | ff_70c_1v7 | met |
-| loop_output_level_bright | at least -10, at most 10 | 0.0859176 mV | ff_70c_1v7_rc_high | met |
+| stability | at least 60 | 86.0229 deg | ff_70c_1v7 | met |
+| loop_output_level_dark | at least -10, at most 10 | 0.00539822 mV | ff_70c_1v7_rc_high | met |
+| loop_output_level_bright | at least -10, at most 10 | 0.0860486 mV | ff_70c_1v7 | met |
 
 ### frames (pixel over frames)
 
-Made by `signoff sim build/crossings/crossings.toml frames --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners-work/extracted/crossings/frames -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
+Made by `signoff sim build/crossings/crossings.toml frames --corner ss_0c_1v7,ff_70c_1v7,ff_70c_1v7_rc_high,ss_0c_1v7_rc_low --samples 0 --out build/corners/crossings/frames -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| worst read error (%) | 1.062 | 1.72 | 0.9748 | 1.906 |
-| lag (%) | 0.2931 | 0.1077 | 0.1146 | 0.1809 |
-| history (%) | 0.003883 | 0.0009548 | 0.001309 | 0.002786 |
+| worst read error (%) | 0.3701 | 0.3695 | 0.378 | 0.481 |
+| lag (%) | 0.3112 | 0.1105 | 0.1177 | 0.1915 |
+| history (%) | 0.003917 | 0.001059 | 0.001415 | 0.002958 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| lag | at most 1 | 0.293104 % | ss_0c_1v7 | met |
-| history | at most 1 | 0.00388297 % | ss_0c_1v7 | met |
+| lag | at most 1 | 0.311156 % | ss_0c_1v7 | met |
+| history | at most 1 | 0.00391674 % | ss_0c_1v7 | met |
 | amplifier_busy | at most 3 | 1.798 us | ss_0c_1v7 | met |
 | exposure_outside_readout | at least 0, at most 0 | 0 us | ss_0c_1v7 | met |
-| frame_reads | at most 3 | 1.90559 % | ss_0c_1v7_rc_low | met |
+| frame_reads | at most 3 | 0.480975 % | ss_0c_1v7_rc_low | met |
 
 ## Trimmed residual at the three processes
 
 The residual bench runs the trim search at 27 C and 1.8 V and then a dark read at each temperature and supply of the row, over 30 dies. Each process keeps its corner's passives (high at ss_hot, low at ff_hot). The mean shows the drift of the nominal offset and the sigma the spread of the dies.
 
-Made by `signoff sim signoff/rowmend.toml residual --corner tt --samples 30 --out build/corners-work/extracted/residual/tt -j 2`, `signoff sim signoff/rowmend.toml residual --corner ss_hot --samples 30 --out build/corners-work/extracted/residual/ss_hot -j 2`, `signoff sim signoff/rowmend.toml residual --corner ff_hot --samples 30 --out build/corners-work/extracted/residual/ff_hot -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
+Made by `signoff sim signoff/rowmend.toml residual --corner tt --samples 30 --out build/corners/residual/tt -j 2`, `signoff sim signoff/rowmend.toml residual --corner ss_hot --samples 30 --out build/corners/residual/ss_hot -j 2`, `signoff sim signoff/rowmend.toml residual --corner ff_hot --samples 30 --out build/corners/residual/ff_hot -j 2`, from the core's layout extracted by Magic with the other cells' schematics.
 
 | process | temp | VDD | dies | mean (mV) | sigma (mV) | abs(mean) + 3 sigma (mV) | worst die (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 C | 1.7 V | 30 | -0.979 | 0.169 | 1.485 | -1.313 |
-| tt | 0 C | 1.9 V | 30 | -0.644 | 0.153 | 1.104 | -0.944 |
-| tt | 70 C | 1.7 V | 30 | 1.038 | 0.178 | 1.573 | 1.368 |
-| tt | 70 C | 1.9 V | 30 | 1.288 | 0.189 | 1.856 | 1.639 |
-| ss | 0 C | 1.7 V | 30 | -1.006 | 0.149 | 1.452 | -1.300 |
-| ss | 0 C | 1.9 V | 30 | -0.672 | 0.130 | 1.063 | -0.931 |
-| ss | 70 C | 1.7 V | 30 | 1.060 | 0.154 | 1.522 | 1.344 |
-| ss | 70 C | 1.9 V | 30 | 1.299 | 0.168 | 1.804 | 1.601 |
-| ff | 0 C | 1.7 V | 30 | -0.984 | 0.186 | 1.541 | -1.299 |
-| ff | 0 C | 1.9 V | 30 | -0.644 | 0.175 | 1.168 | -0.917 |
-| ff | 70 C | 1.7 V | 30 | 0.986 | 0.200 | 1.586 | 1.383 |
-| ff | 70 C | 1.9 V | 30 | 1.248 | 0.211 | 1.880 | 1.671 |
+| tt | 0 C | 1.7 V | 30 | -0.990 | 0.170 | 1.500 | -1.326 |
+| tt | 0 C | 1.9 V | 30 | -0.653 | 0.155 | 1.117 | -0.955 |
+| tt | 70 C | 1.7 V | 30 | 1.045 | 0.180 | 1.584 | 1.377 |
+| tt | 70 C | 1.9 V | 30 | 1.296 | 0.191 | 1.869 | 1.651 |
+| ss | 0 C | 1.7 V | 30 | -1.017 | 0.150 | 1.466 | -1.313 |
+| ss | 0 C | 1.9 V | 30 | -0.681 | 0.131 | 1.075 | -0.942 |
+| ss | 70 C | 1.7 V | 30 | 1.068 | 0.155 | 1.533 | 1.354 |
+| ss | 70 C | 1.9 V | 30 | 1.308 | 0.170 | 1.818 | 1.613 |
+| ff | 0 C | 1.7 V | 30 | -0.995 | 0.187 | 1.557 | -1.313 |
+| ff | 0 C | 1.9 V | 30 | -0.653 | 0.176 | 1.182 | -0.929 |
+| ff | 70 C | 1.7 V | 30 | 0.991 | 0.202 | 1.597 | 1.392 |
+| ff | 70 C | 1.9 V | 30 | 1.255 | 0.212 | 1.893 | 1.682 |
 
 | process | row | limit | worst | where | status |
 |---|---|---|---|---|---|
-| tt | trim_residual | at least -2, at most 2 | 1.855644 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | met |
-| tt | trim_residual_stretch | at least -1, at most 1 | 1.855644 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | missed |
-| ss | trim_residual | at least -2, at most 2 | 1.804108 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
-| ss | trim_residual_stretch | at least -1, at most 1 | 1.804108 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
-| ff | trim_residual | at least -2, at most 2 | 1.879965 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
-| ff | trim_residual_stretch | at least -1, at most 1 | 1.879965 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
+| tt | trim_residual | at least -2, at most 2 | 1.868995 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | met |
+| tt | trim_residual_stretch | at least -1, at most 1 | 1.868995 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | missed |
+| ss | trim_residual | at least -2, at most 2 | 1.817682 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
+| ss | trim_residual_stretch | at least -1, at most 1 | 1.817682 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
+| ff | trim_residual | at least -2, at most 2 | 1.892666 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
+| ff | trim_residual_stretch | at least -1, at most 1 | 1.892666 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
 
-From 0 to 70 C the mean moves by +1.89 to +2.07 mV, and from 1.7 to 1.9 V by +0.24 to +0.34 mV, over the three processes. The sigma of the dies lies between 0.13 and 0.21 mV.
+From 0 to 70 C the mean moves by +1.91 to +2.08 mV, and from 1.7 to 1.9 V by +0.24 to +0.34 mV, over the three processes. The sigma of the dies lies between 0.13 and 0.21 mV.
 
 The stretch row, which gates nothing, is missed at ff_hot, ss_hot, tt.
 

@@ -86,3 +86,14 @@ run-count plan allows.
 - The photodiode's leakage in the kit's model (about 1.3 pA at 27 C, with as much again at the reset
   device's source) makes COL droop by 0.4 mV/us, so the settling figure is taken against the column's own
   drift (doc/failures/settling-drift.md).
+
+## Since the first cut
+
+These notes describe the first cut on its schematic core and stand as they were measured. Three changes
+came after them, and the README's results are the current figures:
+- Every reset of the pixel is flushed (doc/failures/pixel-history.md), which moved the sample and the read's
+  reset later in the row. Settling is now timed from the start of the flushed reset and includes the
+  amplifier's recovery from the flush, 0.77 to 0.84 us over the corners.
+- The core is drawn and extracted (doc/layout.md), and the extra MIM piece of Cs was re-sized for it
+  (doc/failures/gain-extracted.md).
+- The dark-read rig's controls and both references now ramp with the supply, as the readout rig's do.

@@ -106,3 +106,8 @@ The bottom figures are from `signoff run signoff/core.toml`, and the top ones fr
 | tt | 42.20 | 42.62 |
 | ss_cold | 42.40 | 39.65 |
 | ff_hot | 41.77 | 43.81 |
+
+At ff and 70 C with the low supply (`signoff sim signoff/core.toml core_gain --corner ff_hot --at vdd=1.7
+--samples 0`, extracted layout) the top of the swing keeps 41.75 dB, but the bottom falls to 26.6 dB,
+because M2 is then 37 mV from triode. The row open_loop_gain_bottom_low_supply holds that case and stands
+in signoff/pending. The closed-loop gain at the same crossing is 3.947 (step bench, gain_fast_low_supply).
