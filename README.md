@@ -39,7 +39,7 @@ schematics.
 
 ## Results
 
-All figures below come from the sign-off run that `make test` made on a clean clone at commit 0cfe491
+All figures below come from the sign-off run that `make test` made on a clean clone at commit 1bf57a9
 (`signoff run signoff/rowmend.toml` and `signoff run signoff/core.toml`, both ending SIGNOFF OPEN). The core
 passes DRC in KLayout and Magic, LVS in netgen and extraction. The core is the extracted layout, and the pixel, column load, bias and capacitor network are
 hand-written schematics with junction areas and estimated wire loads, so signoff labels these rows "met on
