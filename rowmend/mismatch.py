@@ -22,12 +22,6 @@ STEP = 1e-3
 PELGROM_MV_UM = {"nfet_01v8_lvt": 5.456, "nfet_01v8": 3.356, "pfet_01v8": 5.856}
 
 
-def size_factor(model, width, length):
-    """The factor by which models_fet.spice scales a device's mismatch draw for its size (1 where it adds the draw unscaled)."""
-    if model == "nfet_01v8":
-        return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
-    return 1.0
-
 # The remainder's sigma may be at most this share of the offset sigma
 REMAINDER_SHARE = 0.1
 
@@ -40,6 +34,13 @@ SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 
 class MismatchError(RuntimeError):
     pass
+
+
+def size_factor(model, width, length):
+    """The factor by which models_fet.spice scales a device's mismatch draw for its size (1 where it adds the draw unscaled)."""
+    if model == "nfet_01v8":
+        return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    return 1.0
 
 
 # DIE

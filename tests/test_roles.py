@@ -7,21 +7,19 @@ from rowmend.roles import RoleError, area_average, roles
 CASES = Path(__file__).parent / "cases"
 
 
+def names(found):
+    return {role: [device.name for device in devices] for role, devices in found.items()}
+
+
 def test_schematic_roles_by_nets():
     found = roles((CASES / "core_schematic.spice").read_text())
-    assert [d.name for d in found["pair_inp"]] == ["xm1"]
-    assert [d.name for d in found["pair_inn"]] == ["xm2"]
-    assert [d.name for d in found["load_diode"]] == ["xm3"]
-    assert [d.name for d in found["load_out"]] == ["xm4"]
+    assert names(found) == {"pair_inp": ["xm1"], "pair_inn": ["xm2"], "load_diode": ["xm3"], "load_out": ["xm4"]}
     assert found["load_diode"][0].length == pytest.approx(10)
 
 
 def test_fingers_are_found_and_averaged_by_area():
     found = roles((CASES / "core_fingers.spice").read_text())
-    assert [d.name for d in found["pair_inp"]] == ["x0", "x2"]
-    assert [d.name for d in found["pair_inn"]] == ["x1", "x3"]
-    assert [d.name for d in found["load_diode"]] == ["x4", "x6"]
-    assert [d.name for d in found["load_out"]] == ["x5", "x7"]
+    assert names(found) == {"pair_inp": ["x0", "x2"], "pair_inn": ["x1", "x3"], "load_diode": ["x4", "x6"], "load_out": ["x5", "x7"]}
     shifts = {"x0": 4e-3, "x2": -4e-3}
     assert area_average(shifts, found["pair_inp"]) == pytest.approx((4e-3 * 25 - 4e-3 * 75) / 100)
     reversed_shifts = {"x0": -4e-3, "x2": 4e-3}
@@ -30,10 +28,7 @@ def test_fingers_are_found_and_averaged_by_area():
 
 def test_an_extraction_with_either_diffusion_first_and_split_nets():
     found = roles((CASES / "core_extracted.spice").read_text())
-    assert [d.name for d in found["pair_inp"]] == ["x0", "x2"]
-    assert [d.name for d in found["pair_inn"]] == ["x1", "x3"]
-    assert [d.name for d in found["load_diode"]] == ["x5", "x7"]
-    assert [d.name for d in found["load_out"]] == ["x6", "x8"]
+    assert names(found) == {"pair_inp": ["x0", "x2"], "pair_inn": ["x1", "x3"], "load_diode": ["x5", "x7"], "load_out": ["x6", "x8"]}
     assert area_average({"x0": 4e-3, "x2": -4e-3}, found["pair_inp"]) == pytest.approx(-2e-3)
     assert area_average({"x0": -4e-3, "x2": 4e-3}, found["pair_inp"]) == pytest.approx(2e-3)
 
@@ -64,10 +59,7 @@ def test_a_device_without_sizes_fails():
 
 def test_the_current_core_maps_its_fingers():
     found = roles((Path(__file__).parent.parent / "cells" / "core.spice").read_text())
-    assert [d.name for d in found["pair_inp"]] == ["xm1a", "xm1b", "xm1c", "xm1d"]
-    assert [d.name for d in found["pair_inn"]] == ["xm2a", "xm2b", "xm2c", "xm2d"]
-    assert [d.name for d in found["load_diode"]] == ["xm3a", "xm3b"]
-    assert [d.name for d in found["load_out"]] == ["xm4a", "xm4b"]
+    assert names(found) == {"pair_inp": ["xm1a", "xm1b", "xm1c", "xm1d"], "pair_inn": ["xm2a", "xm2b", "xm2c", "xm2d"], "load_diode": ["xm3a", "xm3b"], "load_out": ["xm4a", "xm4b"]}
     assert sum(d.area for d in found["pair_inp"]) == pytest.approx(96)
     assert sum(d.area for d in found["load_out"]) == pytest.approx(400)
 

@@ -2,6 +2,7 @@
 """Runs each block's shortest bench once at the corner crossings, outside CI."""
 
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -83,7 +84,7 @@ def main(arguments=None):
             done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         text = (out / f"{bench}.log").read_text(errors="replace")
         rows = [line for line in text.splitlines() if line.startswith("row ")]
-        missed = [line for line in rows if ", met " not in line]
+        missed = [line for line in rows if not re.match(r"row \S+, met\b", line)]
         if done.returncode:
             outcomes.append((block, bench, "failed", f"signoff sim exited {done.returncode}"))
         elif missed:
