@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup rtl layout layout-png unit test signoff mismatch clean
+.PHONY: setup rtl layout layout-png unit test signoff mismatch model-records docs clean
 
 setup:
 	tools/setup.sh
@@ -41,6 +41,26 @@ mismatch: rtl
 	signoff sim signoff/rowmend.toml mismatch --corner tt --samples 0 --out $(BUILD)/mismatch/nominal -j 1
 	signoff sim signoff/rowmend.toml mismatch --corner tt --samples 30 --out $(BUILD)/mismatch/dies -j 2
 	$(PYTHON) -m rowmend.mismatch --runs $(BUILD)/mismatch --doc doc
+
+# DOCUMENTS
+# The results tables of README.md and doc/datasheet.md and the datasheet's plots, from one sign-off run.
+DOCS_RUNS ?= $(BUILD)/signoff
+docs:
+	$(PYTHON) tools/results.py --runs $(DOCS_RUNS) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+	$(PYTHON) tools/plots.py --runs $(DOCS_RUNS)/rowmend $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+
+# MODEL RECORDS
+# The block runs at every corner, then the records over 10,000 dies a corner (doc/model.md). Never in CI.
+MODEL_RUNS ?= $(BUILD)/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+
+model-records: rtl
+	@mkdir -p $(MODEL_RUNS)
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/rowmend.toml model_parameters --corner $$corner --samples 0 --out $(MODEL_RUNS)/$$corner -j 1 \
+	    > $(MODEL_RUNS)/$$corner.log 2>&1 || { tail -5 $(MODEL_RUNS)/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m rowmend.model records --runs $(MODEL_RUNS) --doc doc
 
 # CORNERS
 # Once before the corners count as closed, never in CI. corners-doc reads both run folders.

@@ -36,23 +36,26 @@ def _checked(read, code):
     return float(value)
 
 
-def search(read):
-    """Return (code, residual, reads) for the code that brings OUT nearest its reference.
+def search(read, reads=1):
+    """Return (code, residual, levels) for the code that brings OUT nearest its reference.
 
-    read(code) gives OUT minus its reference at a six-bit code. The sign is set against the read at
-    code 0, the magnitude is searched from the MSB down keeping each bit that does not overshoot, and
-    the code above the last kept one is read too, because the binary search stops below the crossing.
+    read(code) gives OUT minus its reference at a six-bit code, and each code's level is the mean of
+    reads calls of it, to average a tester's read noise. The sign is set against the level at code 0,
+    the magnitude is searched from the MSB down keeping each bit that does not overshoot, and the code
+    above the last kept one is read too, because the binary search stops below the crossing.
     """
-    reads = {}
+    if isinstance(reads, bool) or not isinstance(reads, int) or reads < 1:
+        raise TrimSearchError(f"a code needs a whole number of reads, one or more, not {reads!r}")
+    levels = {}
 
     def level(code):
-        if code not in reads:
-            reads[code] = _checked(read, code)
-        return reads[code]
+        if code not in levels:
+            levels[code] = sum(_checked(read, code) for _ in range(reads)) / reads
+        return levels[code]
 
     start = level(0)
     if start == 0:
-        return 0, 0.0, reads
+        return 0, 0.0, levels
     sign = 1 if start < 0 else 0
     magnitude = 0
     for bit in reversed(range(MAGNITUDE_BITS)):
@@ -64,4 +67,4 @@ def search(read):
     if magnitude < LARGEST:
         candidates.append(register_code(sign, magnitude + 1))
     best = min(candidates, key=lambda code: (abs(level(code)), code))
-    return best, reads[best], reads
+    return best, levels[best], levels

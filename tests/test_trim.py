@@ -68,3 +68,39 @@ def test_codes_out_of_range_are_refused():
         register_code(0, 32)
     with pytest.raises(ValueError):
         signed_level(64)
+
+
+# AVERAGING
+
+def noisy(offset_mv, step_mv, noise):
+    """A die read through a tester whose reads at each code follow the list noise in turn."""
+    calls = []
+
+    def read(code):
+        calls.append(code)
+        return offset_mv + step_mv * signed_level(code) + noise[(len(calls) - 1) % len(noise)]
+
+    return read, calls
+
+
+def test_each_code_is_the_mean_of_its_reads():
+    read, calls = noisy(2.0, 0.52, [0.3, -0.1, -0.2, 0.6])
+    code, residual, levels = search(read, reads=4)
+    assert code == register_code(0, 4)
+    assert residual == pytest.approx(-0.08 + 0.15)
+    assert len(calls) == 4 * len(levels)
+    assert all(calls[4 * index:4 * index + 4] == [calls[4 * index]] * 4 for index in range(len(levels)))
+
+
+def test_averaging_undoes_a_read_that_would_flip_the_sign():
+    # one read of -0.6 mV on a +0.2 mV die flips the sign; the mean of four does not
+    read, _ = noisy(0.2, 0.5, [-0.8, 0.8, 0.1, -0.1])
+    assert search(read, reads=1)[0] & 32
+    read, _ = noisy(0.2, 0.5, [-0.8, 0.8, 0.1, -0.1])
+    assert not search(read, reads=4)[0] & 32
+
+
+@pytest.mark.parametrize("reads", [0, -2, 1.5, True, "4"])
+def test_a_count_of_reads_must_be_a_whole_number_above_zero(reads):
+    with pytest.raises(TrimSearchError, match="whole number of reads"):
+        search(linear(1.0, 0.5), reads=reads)

@@ -12,8 +12,9 @@ fi
 python3 -m pip install -q --disable-pip-version-check --no-warn-script-location -r requirements.txt
 
 # TOOLS THAT NO REGISTRY SERVES
-for tool in signoff ngspice iverilog vvp magic netgen klayout; do
+for tool in signoff ngspice iverilog vvp magic netgen klayout make yosys openroad; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT holds no sky130A" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME holds no OpenROAD flow Makefile" >&2; exit 1; }
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice has no ivlng.so for d_cosim" >&2; exit 1; }

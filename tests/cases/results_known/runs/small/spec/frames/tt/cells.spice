@@ -1,0 +1,7 @@
+* The cells of bench frames
+* core, extracted by Magic
+.subckt core INP INN OUT
+.ends core
+* pixel
+.subckt pixel COL
+.ends pixel

@@ -46,22 +46,42 @@ hand-written schematics with junction areas and estimated wire loads, so signoff
 the schematic". Offset and residual rows are over 30 dies of signoff's fixed-seed mismatch; the others are
 one die without mismatch. Noise is an estimate from .noise.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| offset sigma before trim at COL (mV) | at most 3 | 2.06 | 2.11 | 2.05 | 2.05 |
-| trim range up / down at COL (mV) | at least 9 | 14.8 / 15.4 | 12.9 / 13.5 | 13.8 / 14.3 | 17.4 / 18.1 |
-| largest trim step at COL (mV) | at most 0.8 | 0.50 | 0.44 | 0.47 | 0.59 |
-| trimmed residual, \|mean\| + 3 sigma (mV), worst of 0 and 70 C, 1.7 and 1.9 V | within 2 | 1.87 (70 C, 1.9 V) | | | |
-| stretch: the same within 1 mV | within 1 | missed, 1.87 | | | |
-| gain | 3.88 to 4.12 | 4.029 | 4.051 | 4.032 | 3.993 |
-| settling to 0.1% (us), from the start of the flushed reset | at most 1 | 0.81 | 0.78 | 0.77 | 0.84 |
-| noise at COL, rms (uV) | at most 500 | 207 | 194 | 255 | 277 |
-| supply current (uA) | at most 40 | 17.0 | | | |
-| whole column at tt after the trim search, dark level (mV) | within 0.8 | -0.057 | | | |
-| whole column, bright and dark row error (% of full scale) | at most 3 | 0.77 | 1.53 | 0.79 | 0.94 |
-| phase margin (deg) | at least 60 | 86.2 | 87.1 | 86.9 | 85.4 |
-| model against transistors (mV) | at most 0.3 | not built | | | |
-| trim logic: bench, reset test, slack, routing | | not built | | | |
+<!-- results: written by tools/results.py -->
+Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status | from |
+|---|---|---|---|---|---|---|---|
+| offset sigma before trim, 30 dies (mV) | at most 3 | 2.061 | 2.106 | 2.054 | 2.054 | met | extracted core with schematic cells |
+| trim range up (mV) | at least 9 | 14.83 | 12.9 | 13.84 | 17.4 | met | extracted core with schematic cells |
+| trim range down (mV) | at least 9 | 15.44 | 13.45 | 14.34 | 18.13 | met | extracted core with schematic cells |
+| largest trim step (mV) | at most 0.8 | 0.5022 | 0.438 | 0.4662 | 0.5893 | met | extracted core with schematic cells |
+| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.869 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
+| stretch: the same within 1 mV (mV) | within 1 | 1.869 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells |
+| gain | 3.88 to 4.12 | 4.029 | 4.051 | 4.032 | 3.993 | met | extracted core with schematic cells |
+| settling of the step to 0.1% (us) | at most 1 | 0.8075 | 0.7775 | 0.7675 | 0.8375 | met | extracted core with schematic cells |
+| noise at COL, rms, from .noise (uV) | at most 500 | 207.1 | 193.8 | 255.3 | 276.8 | met | extracted core with schematic cells |
+| supply current (uA) | at most 40 | 17.02 | – | – | – | met | extracted core with schematic cells |
+| whole column after the trim search, dark read (mV) | within 0.8 | -0.05741 | – | – | – | met | extracted core with schematic cells |
+| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.7724 | 1.532 | 0.7915 | 0.9385 | met | extracted core with schematic cells |
+| phase margin (deg) | at least 60 | 86.23 | 87.11 | 86.87 | 85.44 | met | extracted core with schematic cells |
+| model against transistors, each die's offset (mV) | at most 0.3 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: failed checks in its bench | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: unknown outputs after reset | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: setup slack after the flow (ns) | at least 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: hold slack after the flow (ns) | at least 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: routing and DRC violations | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
+
+Pending rows (signoff/pending):
+
+- model_offset: the Python model of offset, trim residual and noise is not built yet, so its row has no bench.
+- logic_bench: the trim logic's self-checking bench is not built yet.
+- logic_reset: the trim logic's reset test in Icarus is not built yet.
+- logic_setup_slack: the trim logic's stock OpenROAD flow script is not built yet.
+- logic_hold_slack: the trim logic's stock OpenROAD flow script is not built yet.
+- logic_route: the trim logic's stock OpenROAD flow script is not built yet.
+
+The figure at each corner is the row's worst there, with its condition where the row sweeps any. A dash marks a corner that the row does not run at. Every figure is from a transistor-level simulation unless its source says model.
+<!-- end of results -->
 
 The residual row is run at tt only, at each of its four temperature and supply conditions, as the
 specification sets it. The stretch row is printed and gates nothing. The offset sigma of the 30 dies is above
@@ -71,19 +91,36 @@ draw of 30 (`signoff sim signoff/rowmend.toml offset --corner tt --seed 2`) read
 30-die sigma is itself uncertain by about 13%. The
 project's own rows, each met at every corner it names in the same run:
 
-| row | limit | worst |
-|---|---|---|
-| lag, a dark frame after a full-scale one (% of full scale) | at most 1 | 0.47 (ss_cold) |
-| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.005 (ss_cold) |
-| every frame's read against its own light (%) | at most 3 | 1.04 (ss_cold) |
-| the amplifier's hold of a row, measured on the waveforms (us) | at most 3 | 1.80 |
-| light on a frame inside the amplifier's hold of it (us) | 0 | 0 |
-| peak current from VREF / VREFOUT while the supply ramps (uA) | at most 20 | 8.4 / 10.1 |
-| trim step on each of 30 dies at tt (mV) | at most 0.8 | 0.61 |
-| trim range up / down on each of 30 dies at tt (mV) | at least 9 | 14.7 / 15.3 |
-| gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | 3.947 |
-| core alone: open-loop gain at the bottom of the swing (dB), extracted | at least 37.2 | 39.7 (ss_cold) |
-| the same at ff, 70 C, 1.7 V | at least 37.2 | missed, 26.6 (pending) |
+<!-- own results: written by tools/results.py -->
+Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN) and `signoff run signoff/core.toml --out build/h-doc/core` (SIGNOFF OPEN).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status | from | run |
+|---|---|---|---|---|---|---|---|---|
+| COL at the .noise operating point against the readout (mV) | within 10 | -0.02725 | -0.05396 | -1.17 | -1.177 | met | extracted core with schematic cells | rowmend |
+| OUT at the .noise operating point against its level (mV) | within 10 | 0.01258 | 0.01499 | 0.09169 | 0.08897 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's dark operating point (mV) | within 10 | 0.004448 | 0.003912 | 0.005194 | 0.005551 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's bright operating point (mV) | within 10 | 0.04256 | 0.05134 | 0.06663 | 0.03772 | met | extracted core with schematic cells | rowmend |
+| trim search read with 1 pA of leakage against a clean one (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
+| drift of COL over a trim search read with 1 pA of leakage (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
+| capacitance on COL (pF) | 1.9 to 2.1 | 1.991 | 2.022 | 2.028 | 1.956 | met | schematic | rowmend |
+| lag, a dark frame after a full-scale one, of full scale (%) | at most 1 | 0.06445 | 0.4744 | 0.1063 | 0.4432 | met | extracted core with schematic cells | rowmend |
+| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.00164 | 0.004571 | 0.004065 | 0.0007306 | met | extracted core with schematic cells | rowmend |
+| the amplifier's hold of a row, on the waveforms (us) | at most 3 | 1.798 | 1.798 | 1.798 | 1.798 | met | extracted core with schematic cells | rowmend |
+| light on a frame inside the amplifier's hold of it (us) | 0 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
+| every frame's read against its own light, of full scale (%) | at most 3 | 0.4547 | 1.042 | 0.6186 | 0.8075 | met | extracted core with schematic cells | rowmend |
+| peak current from VREF while the supply ramps (uA) | at most 20 | 8.357 | 8.287 | 8.117 | 8.279 | met | extracted core with schematic cells | rowmend |
+| peak current from VREFOUT while the supply ramps (uA) | at most 20 | 9.203 | 10.15 | 8.635 | 8.238 | met | extracted core with schematic cells | rowmend |
+| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.6108 (die 2) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range up, each of 30 dies (mV) | at least 9 | 14.66 (die 30) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range down, each of 30 dies (mV) | at least 9 | 15.27 (die 12) | – | – | – | met | extracted core with schematic cells | rowmend |
+| gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | – | – | – | 3.947 (1.7 V) | met | extracted core with schematic cells | rowmend |
+| core alone: open-loop gain at the bottom of the swing (dB) | at least 37.2 | 42.62 | 39.65 | – | 43.81 | met | extracted core | core |
+| the same at ff_hot with a 1.7 V supply (dB) | at least 37.2 | – | – | – | 26.64 (1.7 V) | missed, pending | extracted core | core |
+
+Pending rows (signoff/pending):
+
+- open_loop_gain_bottom_low_supply: missed at 26.6 dB against 37.2 dB (ff, 70 C, 1.7 V, core_gain on the extracted core): at OUT = VDD - 1.394 V, a full-scale read a full trim code below the dark level, M2 is 37 mV from triode. The closed-loop gain at the same crossing holds (gain_fast_low_supply, 3.947). Not mended yet, because it needs more room at the bottom of the swing, a change of the headroom window.
+<!-- end of own results -->
 
 The operating-point levels of the noise and loop benches, the trim search's leak bench and the column
 load's capacitance are met too. The core's open-loop gain at the fast, hot, low-supply crossing is missed

@@ -1,73 +1,236 @@
 # Rowmend datasheet
 
-Rowmend reads one column of a SKY130 image sensor. A 3T pixel drives the column line, a 4 uA sink loads
-it, and a switched-capacitor amplifier with a gain of four reads the pixel's signal-first sample and
-reset. A 6-bit sign-magnitude current DAC in the OTA's load mirror trims the column offset at production
-test. Results and the runs that made them are in the README. Every figure and curve here comes from the
-extracted core (layout/core.py) with the other cells as schematics, unless it says otherwise.
+Rowmend reads one column of a SKY130 image sensor. A 3T pixel drives the column line (COL), a 4 uA
+sink loads it, and a switched-capacitor amplifier with a gain of four reads each row signal first, then
+reset. The amplifier is a long-channel 5T OTA with a low-threshold input pair. Its offset reaches OUT
+multiplied by about 6.9, and a 6-bit sign-magnitude current DAC in the OTA's load mirror removes it at
+production test. The code is held in a small serial register, trim_ctrl. Every level below is referred
+to COL unless it names OUT.
 
-## Ports
+OUT rests at VREFOUT in the dark and falls by four times the pixel's signal, so a full-scale read is
+0.25 V at COL and 1 V at OUT. VREFOUT follows the supply at VDD - 0.33 V, which keeps the OTA's dark
+operating point and its offset over the supply range.
 
-| port | direction | function |
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.7 to 1.9 V | supply of the column |
+| VSS | supply | 0 V | ground and substrate |
+| VREF | reference input | 0.66 V | reset level of X and the OTA's non-inverting input, and COL's level while TEST is high |
+| VREFOUT | reference input | VDD - 0.33 V, never above VDD | reset and dark level of OUT |
+| IREF | bias input | 2 uA into the pin | reference current of the column's bias diode, which sets the sink, the OTA tail and the DAC units |
+| RST | control input | VSS or VDD | pixel reset gate |
+| RSTD | control input | VSS or VDD | pixel reset drain, low during the flush and at VDD otherwise |
+| SEL | control input | VSS or VDD | row select, high while the pixel drives COL |
+| PHI1X | control input | VSS or VDD | holds X at VREF while high |
+| PHI1O | control input | VSS or VDD | holds OUT at VREFOUT while high |
+| TEST | control input | VSS or VDD | holds COL at VREF while high, for the flush of every reset and for the trim search's dark reads |
+| TRIM5 | static input | VSS or VDD | trim sign (code[5]), high raises OUT |
+| TRIM4 | static input | VSS or VDD | trim magnitude bit 4 (code[4]), 16 DAC units |
+| TRIM3 | static input | VSS or VDD | trim magnitude bit 3 (code[3]), 8 units |
+| TRIM2 | static input | VSS or VDD | trim magnitude bit 2 (code[2]), 4 units |
+| TRIM1 | static input | VSS or VDD | trim magnitude bit 1 (code[1]), 2 units |
+| TRIM0 | static input | VSS or VDD | trim magnitude bit 0 (code[0]), 1 unit |
+| OUT | analog output | VREFOUT down to VREFOUT - 1 V | amplifier output, four times COL's signal below VREFOUT |
+| PD | analog, no connection | | the photodiode node, brought out only so that a testbench can draw the light current from it to VSS |
+
+The TRIM pins are driven by trim_ctrl (rtl/trim_ctrl.sv), one register a column:
+
+| pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.7 to 1.9 V |
-| VREFOUT | at most VDD at every moment, power-up included (it ramps with the supply) |
-| VREF | reference | 0.66 V, X and the OTA's INP, and COL through TEST |
-| VREFOUT | reference | VDD - 0.33 V, OUT's reset and dark level; never above VDD |
-| IREF | bias | 2 uA into the column's bias diode |
-| RST, RSTD, SEL | pixel controls | reset gate, reset drain (low for the flush, else VDD) and row select |
-| PHI1X, PHI1O | amplifier controls | X to VREF and OUT to VREFOUT while high |
-| TEST | test control | COL to VREF while high, for dark reads with SEL low and for the flush of every reset |
-| TRIM5 to TRIM0 | trim code | from trim_ctrl's code[5:0]; TRIM5 = 1 raises OUT |
-| PD | photodiode node | for the bench's light (a current into VSS) |
-| OUT | output | 4 V/V below VREFOUT, into 0.5 pF of the next stage |
+| clk | input | shift clock, rising edge |
+| rst_n | input | asynchronous reset, active low, sets code to 0 |
+| shift_en | input | code shifts by one bit on each rising clk edge while high |
+| shift_in | input | serial data, code[5] first |
+| shift_out | output | code[5], to chain the registers of several columns |
+| code[5:0] | output | to TRIM5 to TRIM0 |
 
 ## Operating conditions
 
 | quantity | value |
 |---|---|
-| supply | 1.7 to 1.9 V |
-| VREFOUT | at most VDD at every moment, power-up included (it ramps with the supply) |
+| supply VDD | 1.7 to 1.9 V |
 | temperature | 0 to 70 C |
-| control edges | 1 ns or slower, through the source's impedance |
-| next stage | 0.5 pF on OUT |
-| trim register | loaded MSB first at power-up or at test, then 3 us before the first dark read |
+| VREF | 0.66 V |
+| VREFOUT | VDD - 0.33 V, at most VDD at every moment, power-up included |
+| IREF | 2 uA |
+| control edges | 2 ns, through a 1 kohm source, as in every testbench |
+| next stage | 0.5 pF on OUT, reading it from 2.9 to 3 us of the row |
+| row time | 3 us |
+| trim load | 100 ns clock period, six bits MSB first, then 3 us before the first dark read |
 
-## Readout of a row
+VREFOUT above VDD forward biases the source of the pfet switch SO and the drains of the mirror's output
+devices into their n-well. Both references must therefore ramp with the supply at power-up, and a
+supply-ramp testbench bounds the current drawn from each reference meanwhile (results below).
 
-A row takes 3 us. Times are from the start of the row's slot.
+Switching the DAC groups kicks the bias line VBN by about 18 mV, and VBN recovers through the bias
+filter with a time constant of about 0.8 us. A dark read must therefore wait 3 us after every change of
+code.
+
+### One row
+
+Times are from the start of the row's slot. SEL is high for the whole row.
 
 | time (us) | event |
 |---|---|
-| 0 to 0.1 | flush: RST high, RSTD low, TEST high, so PD is pulled to VSS and COL held at VREF |
-| 0.1 to 0.5 | soft reset: RSTD and TEST back, RST high until 0.5; the exposure then starts |
-| 1.2, 1.3 | PHI1X falls, then PHI1O, so COL's exposed level is stored on Cs |
-| 1.4 to 1.9 | the same flushed reset as at 0 to 0.5; COL rises by the signal dV |
-| by 2.3 | OUT settles at VREFOUT - 4 dV to 0.1% (0.77 to 0.84 us after 1.4 us over the corners) |
+| 0 | flush: RST high, RSTD low and TEST high, so PD is pulled to VSS and COL is held at VREF. PHI1X and PHI1O are high |
+| 0.1 | RSTD returns to VDD and TEST falls, and the soft reset starts |
+| 0.5 | RST falls and the exposure starts |
+| 1.2 | PHI1X falls |
+| 1.3 | PHI1O falls, so COL's exposed level is stored on Cs |
+| 1.4 | the read's flushed reset, with the same timing as at 0 |
+| 1.9 | RST falls, COL is back at its reset level and OUT moves to VREFOUT - 4 dV |
 | 2.9 to 3 | the next stage reads OUT |
+| 3 | PHI1X and PHI1O rise for the next row |
 
-The amplifier holds a row only from PHI1X falling to the read (1.8 us), so other rows expose while it
-serves this one. The flushed reset at the start of a row's exposure needs the column for 0.5 us with that
-row selected, and must use exactly the timing of the read's reset, because the two resets must end at the
-same level. OUT leaves its range while COL is held during the flush, and its recovery is part of the
-settling time.
+The amplifier holds a row only from the fall of PHI1X to the end of the read (1.8 us), so other rows can
+expose while it serves this one. Both resets of a row must use exactly this timing, because the exposure
+and the read must start from the same reset level. OUT leaves its range while COL is held during the
+read's flush, and its recovery is counted in the settling time, which runs from 1.4 us.
 
-## Trim
+## Production trim
 
-A dark read with TEST high and SEL low gives OUT - VREFOUT, which is four times the column offset. The
-trim search (rowmend.trim) reads it at code 0 for the sign, binary-searches the magnitude from the MSB
-down, and then keeps the nearer of the last code c and c + 1. Each step is 0.44 to 0.59 mV at COL over the
-corners, and the range is at least 12.9 mV either way (trim bench, one die without mismatch).
+The column is trimmed once at 27 C and 1.8 V with TEST high and SEL low. COL is then held at VREF, so no
+pixel leakage is trimmed out, and a dark read gives OUT - VREFOUT, four times the column offset. Every
+code is loaded through trim_ctrl and read 3 us later. The search (rowmend.trim) runs as follows:
 
-![Trim transfer at the four corners, one die without mismatch](trim.png)
+1. Read at code 0. A negative read sets the sign bit (TRIM5), so that the DAC raises OUT.
+2. Search the magnitude from TRIM4 down to TRIM0, keeping each bit whose read still has the sign of the
+   read at code 0.
+3. Read the magnitude c + 1 above the last kept code c, and keep whichever of c and c + 1 reads nearer
+   to zero.
 
-## Curves
+A search takes at most seven dark reads. The tester averages each dark read over several reads, to keep its own
+read noise well below a trim step, and doc/model.md gives the count.
 
-![A bright row at tt: COL's 0.25 V step and OUT's 1 V response](step.png)
+## Results
 
-![The core's layout: mirror, pair over the tail, switch drivers and the DAC array](layout.png)
+Every figure below is from a transistor-level simulation in ngspice with the core (the OTA and the trim
+DAC) extracted from its layout, unless its source says otherwise. The pixel, the column load, the bias and
+the capacitor network are hand-written schematics with junction areas and estimated wire loads, so
+signoff reports those rows as met on the schematic.
 
-![Offset before trim against its pair and load parts over 30 dies](mismatch.png)
+<!-- results: written by tools/results.py -->
+Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN).
 
-trim.png and step.png are generated by tools/plots.py from a sign-off run's folders, mismatch.png by
-`make mismatch`, and layout.png by `make layout-png`.
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status | from |
+|---|---|---|---|---|---|---|---|
+| offset sigma before trim, 30 dies (mV) | at most 3 | 2.061 | 2.106 | 2.054 | 2.054 | met | extracted core with schematic cells |
+| trim range up (mV) | at least 9 | 14.83 | 12.9 | 13.84 | 17.4 | met | extracted core with schematic cells |
+| trim range down (mV) | at least 9 | 15.44 | 13.45 | 14.34 | 18.13 | met | extracted core with schematic cells |
+| largest trim step (mV) | at most 0.8 | 0.5022 | 0.438 | 0.4662 | 0.5893 | met | extracted core with schematic cells |
+| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.869 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
+| stretch: the same within 1 mV (mV) | within 1 | 1.869 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells |
+| gain | 3.88 to 4.12 | 4.029 | 4.051 | 4.032 | 3.993 | met | extracted core with schematic cells |
+| settling of the step to 0.1% (us) | at most 1 | 0.8075 | 0.7775 | 0.7675 | 0.8375 | met | extracted core with schematic cells |
+| noise at COL, rms, from .noise (uV) | at most 500 | 207.1 | 193.8 | 255.3 | 276.8 | met | extracted core with schematic cells |
+| supply current (uA) | at most 40 | 17.02 | – | – | – | met | extracted core with schematic cells |
+| whole column after the trim search, dark read (mV) | within 0.8 | -0.05741 | – | – | – | met | extracted core with schematic cells |
+| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.7724 | 1.532 | 0.7915 | 0.9385 | met | extracted core with schematic cells |
+| phase margin (deg) | at least 60 | 86.23 | 87.11 | 86.87 | 85.44 | met | extracted core with schematic cells |
+| model against transistors, each die's offset (mV) | at most 0.3 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: failed checks in its bench | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: unknown outputs after reset | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: setup slack after the flow (ns) | at least 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: hold slack after the flow (ns) | at least 0 | not measured | – | – | – | pending, not measured | no run yet |
+| trim logic: routing and DRC violations | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
+
+Pending rows (signoff/pending):
+
+- model_offset: the Python model of offset, trim residual and noise is not built yet, so its row has no bench.
+- logic_bench: the trim logic's self-checking bench is not built yet.
+- logic_reset: the trim logic's reset test in Icarus is not built yet.
+- logic_setup_slack: the trim logic's stock OpenROAD flow script is not built yet.
+- logic_hold_slack: the trim logic's stock OpenROAD flow script is not built yet.
+- logic_route: the trim logic's stock OpenROAD flow script is not built yet.
+
+The figure at each corner is the row's worst there, with its condition where the row sweeps any. A dash marks a corner that the row does not run at. Every figure is from a transistor-level simulation unless its source says model.
+<!-- end of results -->
+
+The project's own rows hold the operating points of the small-signal testbenches, the trim search's
+leakage, the column's load, the pixel over several frames, power-up, the DAC over 30 dies and the core
+at the crossing that leaves it the least headroom.
+
+<!-- own results: written by tools/results.py -->
+Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN) and `signoff run signoff/core.toml --out build/h-doc/core` (SIGNOFF OPEN).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status | from | run |
+|---|---|---|---|---|---|---|---|---|
+| COL at the .noise operating point against the readout (mV) | within 10 | -0.02725 | -0.05396 | -1.17 | -1.177 | met | extracted core with schematic cells | rowmend |
+| OUT at the .noise operating point against its level (mV) | within 10 | 0.01258 | 0.01499 | 0.09169 | 0.08897 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's dark operating point (mV) | within 10 | 0.004448 | 0.003912 | 0.005194 | 0.005551 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's bright operating point (mV) | within 10 | 0.04256 | 0.05134 | 0.06663 | 0.03772 | met | extracted core with schematic cells | rowmend |
+| trim search read with 1 pA of leakage against a clean one (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
+| drift of COL over a trim search read with 1 pA of leakage (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
+| capacitance on COL (pF) | 1.9 to 2.1 | 1.991 | 2.022 | 2.028 | 1.956 | met | schematic | rowmend |
+| lag, a dark frame after a full-scale one, of full scale (%) | at most 1 | 0.06445 | 0.4744 | 0.1063 | 0.4432 | met | extracted core with schematic cells | rowmend |
+| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.00164 | 0.004571 | 0.004065 | 0.0007306 | met | extracted core with schematic cells | rowmend |
+| the amplifier's hold of a row, on the waveforms (us) | at most 3 | 1.798 | 1.798 | 1.798 | 1.798 | met | extracted core with schematic cells | rowmend |
+| light on a frame inside the amplifier's hold of it (us) | 0 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
+| every frame's read against its own light, of full scale (%) | at most 3 | 0.4547 | 1.042 | 0.6186 | 0.8075 | met | extracted core with schematic cells | rowmend |
+| peak current from VREF while the supply ramps (uA) | at most 20 | 8.357 | 8.287 | 8.117 | 8.279 | met | extracted core with schematic cells | rowmend |
+| peak current from VREFOUT while the supply ramps (uA) | at most 20 | 9.203 | 10.15 | 8.635 | 8.238 | met | extracted core with schematic cells | rowmend |
+| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.6108 (die 2) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range up, each of 30 dies (mV) | at least 9 | 14.66 (die 30) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range down, each of 30 dies (mV) | at least 9 | 15.27 (die 12) | – | – | – | met | extracted core with schematic cells | rowmend |
+| gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | – | – | – | 3.947 (1.7 V) | met | extracted core with schematic cells | rowmend |
+| core alone: open-loop gain at the bottom of the swing (dB) | at least 37.2 | 42.62 | 39.65 | – | 43.81 | met | extracted core | core |
+| the same at ff_hot with a 1.7 V supply (dB) | at least 37.2 | – | – | – | 26.64 (1.7 V) | missed, pending | extracted core | core |
+
+Pending rows (signoff/pending):
+
+- open_loop_gain_bottom_low_supply: missed at 26.6 dB against 37.2 dB (ff, 70 C, 1.7 V, core_gain on the extracted core): at OUT = VDD - 1.394 V, a full-scale read a full trim code below the dark level, M2 is 37 mV from triode. The closed-loop gain at the same crossing holds (gain_fast_low_supply, 3.947). Not mended yet, because it needs more room at the bottom of the swing, a change of the headroom window.
+<!-- end of own results -->
+
+The corners are:
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | 0 C | high |
+| ss_hot | ss | 1.7 V | 70 C | high |
+| ff_hot | ff | 1.9 V | 70 C | low |
+
+## Area
+
+Only the core is drawn. The other parts below are estimates of their devices' own area, from the
+schematics, and leave out spacing and routing.
+
+| part | drawn or estimated | area (um2) |
+|---|---|---|
+| core, OTA and trim DAC, 43.2 by 215.5 um (doc/layout.md) | drawn | 9311 |
+| Cs and Cf, MIM, four 9.85 um squares and a 6.4 um square, and one 9.85 um square | estimate, plates | 526 |
+| bias decoupling capacitor, MIM, 32 by 32 um | estimate, plate | 1024 |
+| column sinks and bias diode, three nfets of W/L 16/4 | estimate, gates | 192 |
+| bias filter resistor, high-resistance poly, 0.35 by 108 um | estimate, body | 38 |
+| switches SX, SO, TEST and SO's inverter | estimate | under 10 |
+
+The pixel belongs to the array and is not counted. Its schematic has a 2.3 um square photodiode and
+three small nfets. The column line's 1.6 pF of wire and the 1023 other rows' select devices are the
+array's too.
+
+## Plots
+
+tools/plots.py writes the first five plots from the rowmend run named above the results, and prints that
+run's command and commit in each plot's lower corner. The model's two plots are written by rowmend/model.py
+and mismatch.png by `make mismatch`, and doc/model.md and doc/mismatch.md name their runs. layout.png is
+drawn from build/gds/core.gds by `make layout-png`.
+
+![Trim transfer at the four corners, one die without mismatch, extracted core with schematic cells](trim.png)
+
+![A bright row at tt, COL's 0.25 V step and OUT's 1 V response, extracted core with schematic cells](step.png)
+
+![Settling of OUT to its final value at the four corners, on a log scale against the 0.1% band, extracted core with schematic cells](settling.png)
+
+![Noise density at tt referred to COL, the amplify phase, the reset sampled on X and COL at the signal sample, with each part's rms, an estimate from .noise on the extracted core with schematic cells](noise.png)
+
+![The pixel over seven frames after the offset read, each frame's light at COL and its read error, extracted core with schematic cells](frames.png)
+
+![Offset before trim over the model's dies at tt, with the trim's reach, from the model](model_offset.png)
+
+![Trimmed residual of the model's dies at tt, and the worst residual against the tester's read noise, from the model](model_residual.png)
+
+![Offset before trim against its pair and load parts over 30 dies, extracted core with schematic cells](mismatch.png)
+
+![The core's layout, mirror, pair over the tail, switch drivers and the DAC array, drawn](layout.png)
