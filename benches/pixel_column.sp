@@ -33,7 +33,7 @@ xload col vbn 0 colload
 * the resistor stands in for the closed loop's impedance at X, about (C_next + Cf)/(gm1 Cf)
 xcs col x sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 rx x vref 25k
-vref vref 0 0.66
+vref vref 0 0.635
 
 * COLUMN CAPACITANCE PROBE
 vprobe probe_col 0 dc 0.45 ac 1

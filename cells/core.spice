@@ -30,11 +30,11 @@ xm4a OUT diode VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.5
 xm4b OUT diode VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * SYSTEMATIC OFFSET
-* M1 and M3 sit at about 0.6 V and 1.1 V of drain-source voltage, M2 and M4 at 1.3 V and 0.33 V, so the
-* pair's and the mirror's output conductances leave about -6.7 mV at COL. Fourteen DAC units of fixed
-* current into the diode node cancel it and keep the trim range for mismatch. The cancellation grows with
-* absolute temperature while the offset it cancels shrinks, so the nominal offset still moves from about
-* -1 mV at 0 C to +1 mV at 70 C.
+* M1 and M3 sit at about 0.6 V and 1.1 V of drain-source voltage, M2 and M4 at 1.4 V and 0.28 V, so the
+* pair's and the mirror's output conductances leave about -7 mV at COL. Fourteen DAC units of fixed
+* current into the diode node cancel most of it and keep the trim range for mismatch, leaving about -1 mV
+* at tt. The cancellation grows with absolute temperature while the offset it cancels shrinks, so the
+* nominal offset still moves by about -1 mV at 0 C and +1.2 mV at 70 C.
 xfixed_0 diode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfixed_1 diode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfixed_2 diode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -24,7 +24,7 @@ xcf X OUT sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * RESET SWITCHES
 * SX is minimum length and narrow, because its channel charge lands on X and is multiplied by 6 at OUT
 xsx X PHI1X VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* SO passes VREFOUT (1.45 V), which an nfet cannot, so it is a pfet driven by an inverter
+* SO passes VREFOUT (1.52 V at 1.8 V), which an nfet cannot, so it is a pfet driven by an inverter
 xso OUT PHI1O_B VREFOUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsoinvn PHI1O_B PHI1O VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsoinvp PHI1O_B PHI1O VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

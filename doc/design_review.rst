@@ -5,9 +5,11 @@ The plan was reviewed twice before and during the first cut, by reading and hand
 finding worked as a concrete failing case. The signal-first readout as built was then reviewed (cases 13
 to 16), and the flushed reset that answers case 13 was reviewed once more before it was built, from the
 specification and the changed plan only, with small ngspice probes of a pixel written from the plan's
-sizes (cases 17 to 21). The table keeps every finding with its fix and the bench or test that covers it.
-Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 21 come from the
-schematic pixel and amplifier on the extracted core.
+sizes (cases 17 to 21). The headroom window was later split anew between the tail, M2 and M4, and that
+change was reviewed three times before it was built, each time from the specification and the plan with
+runs on a scratch copy of the extracted core (cases 22 to 26). The table keeps every finding with its fix
+and the bench or test that covers it. Figures in the last column of cases 1 to 12 come from the schematic;
+those of cases 13 to 26 come from the schematic pixel and amplifier on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +93,8 @@ schematic pixel and amplifier on the extracted core.
    * - 15
      - The trim search reads each code once and the benches are noiseless, but a tester's read carries 0.16 to 0.19 mV rms at COL. At 0.18 mV rms the 27 C residual's 3 sigma grows from 0.43 to 0.58 mV.
      - minor
-     - The search is to average a stated number of reads a code, and the model is to give the residual against read noise and averaging. Both come with the model, which is not built yet.
-     - not covered yet; the model's rows stand in signoff/pending
+     - The search averages a set number of reads a code (the reads argument of rowmend.trim.search). The model gives the residual against read noise from 0 to 0.3 mV rms and 1 to 8 reads a code over 10,000 dies. At 0.18 mV rms one read a code keeps the worst residual within 2 mV (1.94 mV), and the datasheet gives the tester 4 reads a code (1.85 mV).
+     - make model-records (doc/model.md); the averaging tests of tests/test_trim.py
    * - 16
      - The bias cell's comment claimed a 0.8 MHz filter pole, but about 6 pF of gates on VBN put it near 0.2 MHz, as the 3 us wait after a code load shows.
      - minor
@@ -106,7 +108,7 @@ schematic pixel and amplifier on the extracted core.
    * - 18
      - No flush level keeps the follower and the sink in saturation with the amplifier linear, because OUT can rise only 0.33 V (about 80 mV at COL). Every probe drove OUT to the rail during the reset.
      - major
-     - The saturation-keeping option was dropped and the amplifier's recovery is part of the settling figure, timed from RST rising (0.77 to 0.83 us over the corners against 1 us). X stays at 0.63 V or above, so no junction at X is forward biased.
+     - The saturation-keeping option was dropped and the amplifier's recovery is part of the settling figure, timed from RST rising (0.77 to 0.83 us over the corners against 1 us). X stays at 0.6 V or above (0.605 V at ss_cold), so no junction at X is forward biased.
      - step bench, rows gain and settling; readout bench, row function; frames bench, row frame_reads
    * - 19
      - The plan gave no order or length for RST, RSTD and the exposure's own reset. RSTD still low when RST falls clips the read, and an exposure opened by a reset unlike the one that is read (SEL low) reads about 0.36 V off.
@@ -123,3 +125,28 @@ schematic pixel and amplifier on the extracted core.
      - minor
      - COL now starts every soft phase at VREF, and PD's reset level at ff_hot is 1.478 V. MSEL's headroom near the top of the range at ff_hot was not run.
      - frames bench at ff_hot; MSEL headroom not covered
+   * - 22
+     - With VREF at 0.66 V and VREFOUT at VDD - 0.33 V, M2 was 37 mV from triode at the bottom of the swing at ff, 70 C and 1.7 V, and the core's open-loop gain there was 26.6 dB. A first fix moved VREFOUT alone to VDD - 0.265 V. At ff and 70 C a full trim code moves OUT by 72 mV, not the 64 mV the core bench assumed, and the window that keeps 37.2 dB at both ends at that crossing is 1.136 V against the 1.140 V the swing needs, so no VREFOUT alone can meet it.
+     - major
+     - VREF is lowered to 0.635 V as well, which takes about 20 mV from the tail's margin at ss and 0 C, and VREFOUT is VDD - 0.278 V. The core bench's levels are a full code above the dark level at ff_hot (74 mV) and a full-scale read and a full code below it (1.069 V). doc/failures/open-loop-gain-low-supply.md records the tries.
+     - core_gain bench, rows open_loop_gain_top and open_loop_gain_bottom at every core corner and at ff, 70 C, 1.7 V (37.85 dB at the least)
+   * - 23
+     - The core's rows took 37.2 dB from 1/(A beta) with beta = 0.2. The circuit's beta is 0.15, and with 1/(1 + A beta) the incremental gain at an end of the swing falls by 3.6% between 42 and 37.2 dB, more than the gain row's 3%.
+     - minor
+     - The rows are set at 37.8 dB, where the fall is 3%.
+     - signoff/core.toml, the four open-loop gain rows
+   * - 24
+     - With VREF at 0.638 V and VREFOUT at VDD - 0.276 V, the top of the swing at ff_hot with 1.9 V is VREFOUT + 73.3 mV, above the bench's 72 mV, and the gain there is 37.72 dB.
+     - minor
+     - VREFOUT is VDD - 0.278 V and the top is taken at VREFOUT + 74 mV from the trim bench's level at code 31. VREF is 0.635 V, so the bottom stays at a full 1.0 V read at every corner.
+     - open_loop_gain_top at ff_hot (37.85 dB)
+   * - 25
+     - benches/pixel_column.sp held its own VREF of 0.66 V, so a change of the shared references did not reach it.
+     - minor
+     - Set to 0.635 V.
+     - pixel_column bench, row column_load
+   * - 26
+     - Once the window was split anew, the pending row of the core's gain at the low supply no longer failed, so the core's sign-off would end FAIL, and several comments and documents still gave the old levels.
+     - minor
+     - The pending row is removed, and the levels in the rows' descriptions, the bench comments, the README and the datasheet are updated.
+     - signoff run signoff/core.toml

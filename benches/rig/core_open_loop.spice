@@ -6,7 +6,7 @@ iref vdd iref 2u
 xbias iref vbn 0 bias
 
 * REFERENCE AND GAIN STIMULUS
-.param vrefp=0.66
+.param vrefp=0.635
 vref ref 0 {vrefp}
 vgain ref inp_drive dc 0 ac 0
 rinp inp_drive inp 1k
@@ -14,14 +14,15 @@ rinp inp_drive inp 1k
 * OUTPUT SERVO
 * INN follows OUT through a 1e9 H choke into 1 F, so the DC point sits at vtarget while the loop
 * is open above a few uHz. It tracks ref rather than inp to keep the gain stimulus off INN.
-vtarget target 0 {vdd - 0.33}
+vtarget target 0 {vdd - 0.278}
 
 * OUTPUT LEVELS
-* The dark level is VDD - 0.33 V (VREFOUT). The swing reaches 64 mV above it (a full trim code) and
-* 1.064 V below it (a 0.25 V step and a full trim code the other way).
-.csparam out_top={vdd - 0.266}
-.csparam out_bottom={vdd - 1.394}
-.csparam out_dark={vdd - 0.33}
+* The dark level is VDD - 0.278 V (VREFOUT). A full trim code takes OUT 73.6 mV above it at ff, 70 C and
+* 1.9 V (72.5 mV at 1.7 V), so the top is 74 mV above. The bottom is a full-scale read at the nominal gain
+* (1.0 V) and a full code the other way (69 mV) below it.
+.csparam out_top={vdd - 0.204}
+.csparam out_bottom={vdd - 1.347}
+.csparam out_dark={vdd - 0.278}
 lservo out servo 1e9
 cservo servo 0 1
 bservo inn_drive 0 v = v(ref) + v(servo) - v(target)

@@ -1,8 +1,10 @@
 * REFERENCES
-.param vref=0.66 vrefout_drop=0.33 iref=2u edge=2n
+.param vref=0.635 vrefout_drop=0.278 iref=2u edge=2n
 * VREFOUT is referred to VDD, so OUT's dark level keeps M4's source-drain voltage, and the pair's drain
 * voltages keep their balance, over the supply range. Both references ramp with the supply, because VREFOUT
 * above VDD forward biases SO's source and M4's drains into the n-well.
+* VREF and VREFOUT split the headroom so that M2 at the bottom of the swing and M4 at the top keep about
+* the same open-loop gain at ff, 70 C and 1.7 V, and the tail keeps about 20 mV at ss and 0 C.
 .param vrefout={vdd - vrefout_drop}
 vss vss 0 0
 iref vdd iref {iref}

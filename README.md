@@ -21,7 +21,7 @@ to 1.9 V over 0 to 70 C.
 ```
 
 The readout is signal-first. With SEL high the exposed level of the pixel is on COL while X is held at
-VREF (0.66 V) and OUT at VREFOUT (VDD - 0.33 V). PHI1X falls and then PHI1O, so the signal level is stored on
+VREF (0.635 V) and OUT at VREFOUT (VDD - 0.278 V). PHI1X falls and then PHI1O, so the signal level is stored on
 Cs. The pixel is then reset, COL rises by the signal dV, and OUT falls by 4 dV from VREFOUT. Every reset is
 flushed: RSTD, the reset device's drain, is low for 0.1 us while RST is high and TEST holds COL at VREF, then
 RSTD returns to VDD and the reset ends softly 0.4 us later, so the reset level does not depend on what the
@@ -39,12 +39,12 @@ schematics.
 
 ## Results
 
-All figures below come from the sign-off run that `make test` made on a clean clone at commit 1bf57a9
-(`signoff run signoff/rowmend.toml` and `signoff run signoff/core.toml`, both ending SIGNOFF OPEN). The core
-passes DRC in KLayout and Magic, LVS in netgen and extraction. The core is the extracted layout, and the pixel, column load, bias and capacitor network are
-hand-written schematics with junction areas and estimated wire loads, so signoff labels these rows "met on
-the schematic". Offset and residual rows are over 30 dies of signoff's fixed-seed mismatch; the others are
-one die without mismatch. Noise is an estimate from .noise.
+The core passes DRC in KLayout and Magic, LVS in netgen and extraction. Every row of the column simulates
+the extracted core with the pixel, column load, bias and capacitor network as hand-written schematics with
+junction areas and estimated wire loads, so signoff labels these rows "met on the schematic". Offset,
+residual and model rows are over 30 dies of signoff's fixed-seed mismatch, and the others are one die
+without mismatch. Noise is an estimate from .noise. The model row holds the Python model (rowmend/model.py)
+against the transistors of each die. The tables are written by `make docs` from the run named above each.
 
 <!-- results: written by tools/results.py -->
 Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN).
@@ -88,8 +88,7 @@ specification sets it. The stretch row is printed and gates nothing. The offset 
 the plan's 1.4 mV budget and above the 1.52 mV that Pelgrom's law predicts for these sizes (doc/mismatch.md).
 The extracted netlist numbers its devices anew, so the fixed seeds draw a new set of dies, and a second
 draw of 30 (`signoff sim signoff/rowmend.toml offset --corner tt --seed 2`) reads 1.52 mV at tt. The
-30-die sigma is itself uncertain by about 13%. The
-project's own rows, each met at every corner it names in the same run:
+30-die sigma is itself uncertain by about 13%. The project's own rows follow, from the same runs:
 
 <!-- own results: written by tools/results.py -->
 Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN) and `signoff run signoff/core.toml --out build/h-doc/core` (SIGNOFF OPEN).
@@ -122,17 +121,16 @@ Pending rows (signoff/pending):
 - open_loop_gain_bottom_low_supply: missed at 26.6 dB against 37.2 dB (ff, 70 C, 1.7 V, core_gain on the extracted core): at OUT = VDD - 1.394 V, a full-scale read a full trim code below the dark level, M2 is 37 mV from triode. The closed-loop gain at the same crossing holds (gain_fast_low_supply, 3.947). Not mended yet, because it needs more room at the bottom of the swing, a change of the headroom window.
 <!-- end of own results -->
 
-The operating-point levels of the noise and loop benches, the trim search's leak bench and the column
-load's capacitance are met too. The core's open-loop gain at the fast, hot, low-supply crossing is missed
-at the conservative bottom of the swing (a full-scale read a full trim code below the dark level), where M2
-is 37 mV from triode. The closed-loop gain at that crossing holds (3.947), and the row stays in
-signoff/pending until the headroom window is widened. Rows that are not built yet stand in signoff/pending with their reasons,
-together with the two planted faults that come with the model and the logic. The layout fault
-(signoff/core.toml) and the circuit fault (signoff/rowmend.toml) are caught.
+Four planted faults are caught in the same runs: the extra MIM piece of Cs left out (gain row), the trim
+DAC units drawn at half their length (trim step row, with the model's unit current and step doubled),
+the trim register loaded LSB first (logic bench row), and an outer drain strip of the layout on the wrong
+node (LVS of signoff/core.toml).
 
-doc/corners.md has the crossings and the residual at the other processes, doc/mismatch.md the offset
-decomposition, doc/layout.md the floorplan and the extracted capacitances, doc/first-cut.md the first cut's
-operating points and headroom window, and doc/datasheet.md the main curves.
+doc/model.md has the model's parameters and its records over 10,000 dies a corner (offset, trim coverage,
+residual, and the residual against the tester's read noise and averaging). doc/corners.md has the
+crossings and the residual at the other processes, doc/mismatch.md the offset decomposition, doc/layout.md
+the floorplan and the extracted capacitances, doc/first-cut.md the first cut's operating points and
+headroom window, and doc/datasheet.md the integrator's view with the main curves.
 
 ## Set-up and use
 
@@ -151,6 +149,8 @@ Longer runs, outside CI, whose results are recorded in doc/:
 | `make mismatch` | the 30-die mismatch decomposition at tt on the extracted core, doc/mismatch.md and doc/mismatch.png |
 | `make crossings`, `make residual-corners`, `make corners-doc` | each block's shortest bench at the four crossings, the residual over 30 dies at tt, ss and ff, and doc/corners.md from both |
 | `make layout-png` | doc/layout.png from the core's layout |
+| `make model-records` | the model's block runs at every corner and its records over 10,000 dies a corner, doc/model.md and its two plots |
+| `make docs` | the results tables of this README and of doc/datasheet.md, and the datasheet's plots, from the last `make signoff` |
 
 The project needs these tools where the machine has them:
 
@@ -159,6 +159,7 @@ The project needs these tools where the machine has them:
   off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 - ngspice 45 with the d_cosim code model for Icarus (ivlng), Icarus Verilog 13, Magic, netgen, KLayout, and
   the SKY130 PDK in $PDK_ROOT.
+- OpenROAD, Yosys and the stock OpenROAD flow in $FLOW_HOME, for the trim register's flow (sky130hd).
 - Python 3.11 with pytest, matplotlib and gdstk, from requirements.txt.
 
 ## Files
@@ -168,9 +169,10 @@ The project needs these tools where the machine has them:
 | cells/ | one hand-written SPICE subcircuit a block: pixel, colload, bias, core, scamp, column |
 | layout/ | core.py, the gdstk script that draws the core (build/gds/core.gds, never committed) |
 | rtl/ | trim_ctrl.sv, the column's trim register |
-| benches/ | ngspice decks, one a row, and the shared rig under benches/rig/ |
-| rowmend/ | the trim search, the readout and residual commands, the mismatch decomposition and the measurements |
+| flow/ | the trim register's configuration, constraints and timing script for the stock OpenROAD flow |
+| benches/ | ngspice decks, one a row, the shared rig under benches/rig/, and the trim register's testbenches under benches/logic/ |
+| rowmend/ | the trim search, the readout and residual commands, the mismatch decomposition, the model, the flow script and the measurements |
 | signoff/ | the locked limits (an equal copy), the two sign-off configurations and the pending list |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| tools/ | setup.sh, the gm/ID table generator with its generated tables, and the generators of the plots and of doc/corners.md |
-| doc/ | the design review, the datasheet, the layout, corners and mismatch notes, the first cut's notes, and one note a design failure |
+| tools/ | setup.sh, the gm/ID table generator with its generated tables, and the generators of the plots, of the results tables and of doc/corners.md |
+| doc/ | the design review, the datasheet, the layout, corners, mismatch and model notes, the first cut's notes, and one note a design failure |

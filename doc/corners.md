@@ -20,8 +20,8 @@ Made by `signoff sim build/crossings/crossings.toml pixel_column --corner ss_0c_
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
 | COL capacitance (pF) | 2.024 | 1.954 | 1.952 | 2.027 |
-| follower gain | 0.8485 | 0.8559 | 0.8568 | 0.8457 |
-| COL at the bright sample (V) | 0.2501 | 0.4407 | 0.4402 | 0.2509 |
+| follower gain | 0.8482 | 0.8555 | 0.8565 | 0.8455 |
+| COL at the bright sample (V) | 0.2501 | 0.4406 | 0.4402 | 0.2509 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -33,14 +33,14 @@ Made by `signoff sim build/crossings/crossings.toml core_op --corner ss_0c_1v7,f
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| tail current (uA) | 11.13 | 11.56 | 11.56 | 11.13 |
-| gm1 (uS) | 99.97 | 89.69 | 89.69 | 99.97 |
-| gm3/gm1 | 0.9675 | 0.935 | 0.935 | 0.9675 |
-| open-loop gain, top of the swing (dB) | 42.41 | 41.74 | 41.74 | 42.41 |
-| open-loop gain, bottom (dB) | 39.65 | 26.64 | 26.64 | 39.65 |
-| tail margin (V) | 0.0391 | 0.08776 | 0.08776 | 0.0391 |
-| M4 margin, top (V) | 0.1851 | 0.1691 | 0.1691 | 0.1851 |
-| M2 margin, bottom (V) | 0.1203 | 0.0368 | 0.0368 | 0.1203 |
+| tail current (uA) | 10.84 | 11.48 | 11.48 | 10.84 |
+| gm1 (uS) | 97.97 | 89.33 | 89.33 | 97.97 |
+| gm3/gm1 | 0.9678 | 0.9355 | 0.9355 | 0.9678 |
+| open-loop gain, top of the swing (dB) | 39.68 | 37.87 | 37.87 | 39.68 |
+| open-loop gain, bottom (dB) | 42.63 | 38.06 | 38.06 | 42.63 |
+| tail margin (V) | 0.01937 | 0.06708 | 0.06708 | 0.01937 |
+| M4 margin, top (V) | 0.1243 | 0.1078 | 0.1078 | 0.1243 |
+| M2 margin, bottom (V) | 0.1878 | 0.1043 | 0.1043 | 0.1878 |
 | DAC unit (nA) | 24.29 | 30.1 | 30.1 | 24.29 |
 
 No row judges this bench's figures yet.
@@ -51,16 +51,16 @@ Made by `signoff sim build/crossings/crossings.toml trim --corner ss_0c_1v7,ff_7
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| range up (mV) | 13.14 | 17.04 | 16.74 | 13.42 |
-| range down (mV) | 13.71 | 17.75 | 17.42 | 14.02 |
-| largest step (mV) | 0.4467 | 0.5765 | 0.5655 | 0.457 |
-| smallest step (mV) | 0.4218 | 0.5453 | 0.536 | 0.431 |
+| range up (mV) | 13.21 | 16.82 | 16.53 | 13.5 |
+| range down (mV) | 13.9 | 17.75 | 17.42 | 14.23 |
+| largest step (mV) | 0.454 | 0.5775 | 0.5667 | 0.465 |
+| smallest step (mV) | 0.422 | 0.5312 | 0.5228 | 0.431 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| trim_range_up | at least 9 | 13.13825 mV | ss_0c_1v7 | met |
-| trim_range_down | at least 9 | 13.71 mV | ss_0c_1v7 | met |
-| trim_step | at most 0.8 | 0.5765 mV | ff_70c_1v7 | met |
+| trim_range_up | at least 9 | 13.20825 mV | ss_0c_1v7 | met |
+| trim_range_down | at least 9 | 13.90125 mV | ss_0c_1v7 | met |
+| trim_step | at most 0.8 | 0.5775 mV | ff_70c_1v7 | met |
 
 ### step (amplifier)
 
@@ -68,15 +68,15 @@ Made by `signoff sim build/crossings/crossings.toml step --corner ss_0c_1v7,ff_7
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| gain | 4.02 | 3.984 | 4.016 | 3.983 |
-| settling to 0.1% (us) | 0.7705 | 0.7605 | 0.7665 | 0.7645 |
-| sink margin at the bright sample (V) | 0.137 | 0.3143 | 0.3144 | 0.1369 |
+| gain | 4.029 | 4.01 | 4.041 | 3.993 |
+| settling to 0.1% (us) | 0.7925 | 0.8135 | 0.8245 | 0.7875 |
+| sink margin at the bright sample (V) | 0.1378 | 0.3154 | 0.3156 | 0.1377 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain | at least 3.88, at most 4.12 | 4.01957 | ss_0c_1v7 | met |
-| settling | at most 1 | 0.7705 us | ss_0c_1v7 | met |
-| gain_fast_low_supply | at least 3.88, at most 4.12 | 4.01957 | ss_0c_1v7 vdd=1.7 | met |
+| gain | at least 3.88, at most 4.12 | 4.04114 | ff_70c_1v7_rc_high | met |
+| settling | at most 1 | 0.8245 us | ff_70c_1v7_rc_high | met |
+| gain_fast_low_supply | at least 3.88, at most 4.12 | 4.04114 | ff_70c_1v7_rc_high vdd=1.7 | met |
 
 ### loop (amplifier loop)
 
@@ -84,14 +84,14 @@ Made by `signoff sim build/crossings/crossings.toml loop --corner ss_0c_1v7,ff_7
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| phase margin (deg) | 86.82 | 86.02 | 86.32 | 86.64 |
-| unity-gain frequency, dark (MHz) | 2.739 | 2.543 | 2.59 | 2.678 |
+| phase margin (deg) | 88.53 | 87.44 | 87.73 | 88.34 |
+| unity-gain frequency, dark (MHz) | 2.614 | 2.458 | 2.505 | 2.554 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| stability | at least 60 | 86.0229 deg | ff_70c_1v7 | met |
-| loop_output_level_dark | at least -10, at most 10 | 0.00539822 mV | ff_70c_1v7_rc_high | met |
-| loop_output_level_bright | at least -10, at most 10 | 0.0860486 mV | ff_70c_1v7 | met |
+| stability | at least 60 | 87.443 deg | ff_70c_1v7 | met |
+| loop_output_level_dark | at least -10, at most 10 | 0.00597849 mV | ff_70c_1v7 | met |
+| loop_output_level_bright | at least -10, at most 10 | 0.0499476 mV | ff_70c_1v7 | met |
 
 ### frames (pixel over frames)
 
@@ -99,17 +99,17 @@ Made by `signoff sim build/crossings/crossings.toml frames --corner ss_0c_1v7,ff
 
 | figure | ss_0c_1v7 | ff_70c_1v7 | ff_70c_1v7_rc_high | ss_0c_1v7_rc_low |
 |---|---|---|---|---|
-| worst read error (%) | 0.3701 | 0.3695 | 0.378 | 0.481 |
-| lag (%) | 0.3112 | 0.1105 | 0.1177 | 0.1915 |
-| history (%) | 0.003917 | 0.001059 | 0.001415 | 0.002958 |
+| worst read error (%) | 0.636 | 0.1318 | 0.7254 | 0.2677 |
+| lag (%) | 0.08408 | 0.1318 | 0.145 | 0.05679 |
+| history (%) | 0.005233 | 0.001675 | 0.002148 | 0.003446 |
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| lag | at most 1 | 0.311156 % | ss_0c_1v7 | met |
-| history | at most 1 | 0.00391674 % | ss_0c_1v7 | met |
+| lag | at most 1 | 0.144993 % | ff_70c_1v7_rc_high | met |
+| history | at most 1 | 0.00523329 % | ss_0c_1v7 | met |
 | amplifier_busy | at most 3 | 1.798 us | ss_0c_1v7 | met |
 | exposure_outside_readout | at least 0, at most 0 | 0 us | ss_0c_1v7 | met |
-| frame_reads | at most 3 | 0.480975 % | ss_0c_1v7_rc_low | met |
+| frame_reads | at most 3 | 0.725439 % | ff_70c_1v7_rc_high | met |
 
 ## Trimmed residual at the three processes
 
@@ -119,29 +119,29 @@ Made by `signoff sim signoff/rowmend.toml residual --corner tt --samples 30 --ou
 
 | process | temp | VDD | dies | mean (mV) | sigma (mV) | abs(mean) + 3 sigma (mV) | worst die (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 C | 1.7 V | 30 | -0.990 | 0.170 | 1.500 | -1.326 |
-| tt | 0 C | 1.9 V | 30 | -0.653 | 0.155 | 1.117 | -0.955 |
-| tt | 70 C | 1.7 V | 30 | 1.045 | 0.180 | 1.584 | 1.377 |
-| tt | 70 C | 1.9 V | 30 | 1.296 | 0.191 | 1.869 | 1.651 |
-| ss | 0 C | 1.7 V | 30 | -1.017 | 0.150 | 1.466 | -1.313 |
-| ss | 0 C | 1.9 V | 30 | -0.681 | 0.131 | 1.075 | -0.942 |
-| ss | 70 C | 1.7 V | 30 | 1.068 | 0.155 | 1.533 | 1.354 |
-| ss | 70 C | 1.9 V | 30 | 1.308 | 0.170 | 1.818 | 1.613 |
-| ff | 0 C | 1.7 V | 30 | -0.995 | 0.187 | 1.557 | -1.313 |
-| ff | 0 C | 1.9 V | 30 | -0.653 | 0.176 | 1.182 | -0.929 |
-| ff | 70 C | 1.7 V | 30 | 0.991 | 0.202 | 1.597 | 1.392 |
-| ff | 70 C | 1.9 V | 30 | 1.255 | 0.212 | 1.893 | 1.682 |
+| tt | 0 C | 1.7 V | 30 | -0.968 | 0.153 | 1.428 | -1.227 |
+| tt | 0 C | 1.9 V | 30 | -0.638 | 0.139 | 1.053 | -0.877 |
+| tt | 70 C | 1.7 V | 30 | 1.035 | 0.165 | 1.529 | 1.376 |
+| tt | 70 C | 1.9 V | 30 | 1.288 | 0.176 | 1.817 | 1.654 |
+| ss | 0 C | 1.7 V | 30 | -0.984 | 0.146 | 1.421 | -1.287 |
+| ss | 0 C | 1.9 V | 30 | -0.659 | 0.133 | 1.058 | -0.929 |
+| ss | 70 C | 1.7 V | 30 | 1.031 | 0.161 | 1.515 | 1.290 |
+| ss | 70 C | 1.9 V | 30 | 1.274 | 0.176 | 1.801 | 1.551 |
+| ff | 0 C | 1.7 V | 30 | -1.000 | 0.187 | 1.560 | -1.305 |
+| ff | 0 C | 1.9 V | 30 | -0.663 | 0.175 | 1.188 | -0.936 |
+| ff | 70 C | 1.7 V | 30 | 0.965 | 0.192 | 1.542 | 1.347 |
+| ff | 70 C | 1.9 V | 30 | 1.231 | 0.202 | 1.836 | 1.632 |
 
 | process | row | limit | worst | where | status |
 |---|---|---|---|---|---|
-| tt | trim_residual | at least -2, at most 2 | 1.868995 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | met |
-| tt | trim_residual_stretch | at least -1, at most 1 | 1.868995 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | missed |
-| ss | trim_residual | at least -2, at most 2 | 1.817682 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
-| ss | trim_residual_stretch | at least -1, at most 1 | 1.817682 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
-| ff | trim_residual | at least -2, at most 2 | 1.892666 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
-| ff | trim_residual_stretch | at least -1, at most 1 | 1.892666 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
+| tt | trim_residual | at least -2, at most 2 | 1.817093 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | met |
+| tt | trim_residual_stretch | at least -1, at most 1 | 1.817093 mV | tt temp=70 vdd=1.9, 3sigma of 30 samples | missed |
+| ss | trim_residual | at least -2, at most 2 | 1.800649 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
+| ss | trim_residual_stretch | at least -1, at most 1 | 1.800649 mV | ss_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
+| ff | trim_residual | at least -2, at most 2 | 1.836059 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | met |
+| ff | trim_residual_stretch | at least -1, at most 1 | 1.836059 mV | ff_hot temp=70 vdd=1.9, 3sigma of 30 samples | missed |
 
-From 0 to 70 C the mean moves by +1.91 to +2.08 mV, and from 1.7 to 1.9 V by +0.24 to +0.34 mV, over the three processes. The sigma of the dies lies between 0.13 and 0.21 mV.
+From 0 to 70 C the mean moves by +1.89 to +2.02 mV, and from 1.7 to 1.9 V by +0.24 to +0.34 mV, over the three processes. The sigma of the dies lies between 0.13 and 0.20 mV.
 
 The stretch row, which gates nothing, is missed at ff_hot, ss_hot, tt.
 

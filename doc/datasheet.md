@@ -8,7 +8,7 @@ production test. The code is held in a small serial register, trim_ctrl. Every l
 to COL unless it names OUT.
 
 OUT rests at VREFOUT in the dark and falls by four times the pixel's signal, so a full-scale read is
-0.25 V at COL and 1 V at OUT. VREFOUT follows the supply at VDD - 0.33 V, which keeps the OTA's dark
+0.25 V at COL and 1 V at OUT. VREFOUT follows the supply at VDD - 0.278 V, which keeps the OTA's dark
 operating point and its offset over the supply range.
 
 ## Pins
@@ -17,8 +17,8 @@ operating point and its offset over the supply range.
 |---|---|---|---|
 | VDD | supply | 1.7 to 1.9 V | supply of the column |
 | VSS | supply | 0 V | ground and substrate |
-| VREF | reference input | 0.66 V | reset level of X and the OTA's non-inverting input, and COL's level while TEST is high |
-| VREFOUT | reference input | VDD - 0.33 V, never above VDD | reset and dark level of OUT |
+| VREF | reference input | 0.635 V | reset level of X and the OTA's non-inverting input, and COL's level while TEST is high |
+| VREFOUT | reference input | VDD - 0.278 V, never above VDD | reset and dark level of OUT |
 | IREF | bias input | 2 uA into the pin | reference current of the column's bias diode, which sets the sink, the OTA tail and the DAC units |
 | RST | control input | VSS or VDD | pixel reset gate |
 | RSTD | control input | VSS or VDD | pixel reset drain, low during the flush and at VDD otherwise |
@@ -52,13 +52,14 @@ The TRIM pins are driven by trim_ctrl (rtl/trim_ctrl.sv), one register a column:
 |---|---|
 | supply VDD | 1.7 to 1.9 V |
 | temperature | 0 to 70 C |
-| VREF | 0.66 V |
-| VREFOUT | VDD - 0.33 V, at most VDD at every moment, power-up included |
+| VREF | 0.635 V |
+| VREFOUT | VDD - 0.278 V, at most VDD at every moment, power-up included |
 | IREF | 2 uA |
 | control edges | 2 ns, through a 1 kohm source, as in every testbench |
 | next stage | 0.5 pF on OUT, reading it from 2.9 to 3 us of the row |
 | row time | 3 us |
 | trim load | 100 ns clock period, six bits MSB first, then 3 us before the first dark read |
+| trim search | at 27 C and 1.8 V, 4 reads averaged at each code, for a tester with about 0.18 mV rms at COL |
 
 VREFOUT above VDD forward biases the source of the pfet switch SO and the drains of the mirror's output
 devices into their n-well. Both references must therefore ramp with the supply at power-up, and a
@@ -101,8 +102,12 @@ code is loaded through trim_ctrl and read 3 us later. The search (rowmend.trim) 
 3. Read the magnitude c + 1 above the last kept code c, and keep whichever of c and c + 1 reads nearer
    to zero.
 
-A search takes at most seven dark reads. The tester averages each dark read over several reads, to keep its own
-read noise well below a trim step, and doc/model.md gives the count.
+A search takes at most seven codes. The tester must read each code 4 times and take the mean, so a search
+takes at most 28 reads. A tester's read carries about 0.18 mV rms of noise at COL. With 4 reads a code the
+model gives a trimmed residual (\|mean\| + 3 sigma over 10,000 dies at tt, worst of 0 and 70 C and 1.7 and
+1.9 V) of 1.85 mV, against 1.81 mV with noiseless reads and 1.94 mV with one read a code, so one read a code
+also keeps the residual within 2 mV, with little margin. doc/model.md has the table against read noise and
+count (`make model-records`, model).
 
 ## Results
 

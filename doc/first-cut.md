@@ -89,7 +89,7 @@ run-count plan allows.
 
 ## Since the first cut
 
-These notes describe the first cut on its schematic core and stand as they were measured. Three changes
+These notes describe the first cut on its schematic core and stand as they were measured. Four changes
 came after them, and the README's results are the current figures:
 - Every reset of the pixel is flushed (doc/failures/pixel-history.md), which moved the sample and the read's
   reset later in the row. Settling is now timed from the start of the flushed reset and includes the
@@ -97,3 +97,6 @@ came after them, and the README's results are the current figures:
 - The core is drawn and extracted (doc/layout.md), and the extra MIM piece of Cs was re-sized for it
   (doc/failures/gain-extracted.md).
 - The dark-read rig's controls and both references now ramp with the supply, as the readout rig's do.
+- VREF is 0.635 V and VREFOUT is VDD - 0.278 V, which split the headroom window anew so that the core keeps
+  37.8 dB of open-loop gain at both ends of the swing at ff, 70 C and 1.7 V
+  (doc/failures/open-loop-gain-low-supply.md). The tail keeps about 20 mV at ss_cold.

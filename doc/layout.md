@@ -95,19 +95,20 @@ The layout adds about 1.9 fF to Cf', which costs about 0.9% of closed-loop gain 
 
 ## Open-loop gain
 
-The core's row in signoff/core.toml bounds the open-loop gain at the bottom of the swing
-(OUT = VDD - 1.394 V) at 37.2 dB. Cs is sized for the 1/(A beta) error at 42 dB (4%, with beta
-near 0.2). At 37.2 dB that error reaches 7%, which would use the gain row's whole 3% budget.
-The bottom figures are from `signoff run signoff/core.toml`, and the top ones from
-`signoff sim signoff/core.toml core_gain --corner CORNER --samples 0`, both on the extracted layout:
+The core's rows in signoff/core.toml bound the open-loop gain at both ends of the swing at 37.8 dB. Cs is
+sized for the closed-loop gain at the gain of the dark level, about 42 dB. With beta = 0.15 the
+incremental gain at an end of the swing falls by 3%, the gain row's whole budget, between 42 and 37.8 dB.
+The top is a full trim code above the dark level at ff_hot (OUT = VDD - 0.204 V), the bottom a full-scale
+read and a full code below it (OUT = VDD - 1.347 V). The figures below are from a run of
+`signoff run signoff/core.toml` on a scratch copy of the design as committed, on the extracted layout,
+before the clean-clone run that the README names:
 
 | corner | gain at the top of the swing (dB) | gain at the bottom (dB) |
 |---|---|---|
-| tt | 42.20 | 42.62 |
-| ss_cold | 42.40 | 39.65 |
-| ff_hot | 41.77 | 43.81 |
+| tt | 39.00 | 43.83 |
+| ss_cold | 39.68 | 42.63 |
+| ff_hot | 37.85 | 44.50 |
+| ff, 70 C, 1.7 V | 37.87 | 38.06 |
 
-At ff and 70 C with the low supply (`signoff sim signoff/core.toml core_gain --corner ff_hot --at vdd=1.7
---samples 0`, extracted layout) the top of the swing keeps 41.75 dB, but the bottom falls to 26.6 dB,
-because M2 is then 37 mV from triode. The row open_loop_gain_bottom_low_supply holds that case and stands
-in signoff/pending. The closed-loop gain at the same crossing is 3.947 (step bench, gain_fast_low_supply).
+The window is nearly used up at 70 C. The gain near either end falls by about 0.1 dB per mV, so the top
+at ff_hot keeps about 0.7 mV of OUT in hand (doc/failures/open-loop-gain-low-supply.md).

@@ -11,66 +11,66 @@ Every die is read in the dark at code 0 with COL held at VREF, and its offset is
 
 M1 is gated by INP and drains onto the diode node, M2 is gated by INN and drains onto OUT, M3 is the mirror's diode and M4 its output device. The devices are found by their nets, whichever diffusion an extraction names first, and the fingers of each role are averaged by area. A positive shift raises the threshold of an nfet and lowers the magnitude of a pfet's, so a positive shift of M2 or of M4 raises OUT. The ratio gm3/gm1 is read for each die at the end of its readout.
 
-The offset factor k_off is 1.7213. It is measured on the nominal die at tt, which is read twice more with M2's threshold raised by 0.5 mV and M1's lowered by as much, then the other way round. The change in offset over the change in dVth(M2) - dVth(M1) includes Cp, Cf' and the OTA's finite gain. The same measurement on each die gives 1.7147 to 1.7264.
+The offset factor k_off is 1.7079. It is measured on the nominal die at tt, which is read twice more with M2's threshold raised by 0.5 mV and M1's lowered by as much, then the other way round. The change in offset over the change in dVth(M2) - dVth(M1) includes Cp, Cf' and the OTA's finite gain. The same measurement on each die gives 1.7021 to 1.7129.
 
 ## Results
 
 | quantity | dies | Pelgrom |
 |---|---|---|
-| offset mean at COL | -0.404 mV | |
-| offset sigma at COL | 2.061 mV | 1.517 mV |
-| pair part sigma | 2.001 mV | 1.356 mV |
-| load part sigma | 0.614 mV | 0.681 mV |
+| offset mean at COL | -0.928 mV | |
+| offset sigma at COL | 2.045 mV | 1.505 mV |
+| pair part sigma | 1.986 mV | 1.345 mV |
+| load part sigma | 0.609 mV | 0.676 mV |
 | remainder sigma | 0.040 mV | |
-| remainder range | -0.179 to 0.014 mV | |
+| remainder range | -0.180 to 0.017 mV | |
 | gm3/gm1, mean | 0.956 | |
 | correlation of the parts | -0.06 | 0 |
 
 Pelgrom's sigma takes 5.456 mV um for nfet_01v8_lvt and 5.856 mV um for pfet_01v8 (the kit's sw_mm_vth0 parameters) over the square root of one side's gate area (96 um2 for the pair, 400 um2 for the mirror), times the square root of 2, then through the mean gm3/gm1 and k_off. A sigma from 30 dies is itself uncertain by about 13%.
 
-The parts must sum to the offset less its mean. The remainder's sigma may be at most 10% of the offset sigma, and it is 1.9%. It holds what the parts leave out, the draws of the other devices and the nonlinearity of the readout. Its mean is the mean of the two parts over these dies, with the sign reversed. Against the nominal die (-0.495 mV) in place of the mean, the remainder averages -0.002 mV.
+The parts must sum to the offset less its mean. The remainder's sigma may be at most 10% of the offset sigma, and it is 2.0%. It holds what the parts leave out, the draws of the other devices and the nonlinearity of the readout. Its mean is the mean of the two parts over these dies, with the sign reversed. Against the nominal die (-1.018 mV) in place of the mean, the remainder averages -0.003 mV.
 
 ![Offset against its parts, and the sigmas of the parts](mismatch.png)
 
 ## Conclusions
 
-- The offset sigma at COL is 2.06 mV over the dies, above the budget of 1.4 mV and within the limit of 3 mV.
-- Pelgrom's law gives 1.52 mV for these sizes, above the budget. The dies read 36% higher, and their two parts came out correlated by -0.06 although the draws are independent.
-- The input pair (M1, M2) dominates with 2.00 mV against 0.61 mV for the load mirror (M3, M4).
+- The offset sigma at COL is 2.04 mV over the dies, above the budget of 1.4 mV and within the limit of 3 mV.
+- Pelgrom's law gives 1.51 mV for these sizes, above the budget. The dies read 36% higher, and their two parts came out correlated by -0.06 although the draws are independent.
+- The input pair (M1, M2) dominates with 1.99 mV against 0.61 mV for the load mirror (M3, M4).
 - Its part would halve with 384 um2 of gate a side, four times today's 96 um2.
-- The nominal die reads -0.50 mV. This systematic offset is not part of the sigma and is left to the trim.
+- The nominal die reads -1.02 mV. This systematic offset is not part of the sigma and is left to the trim.
 
 ## Dies
 
 | die | offset - mean (mV) | pair part (mV) | load part (mV) | remainder (mV) |
 |---|---|---|---|---|
-| 1 | 0.819 | 1.687 | -0.809 | -0.059 |
-| 2 | -1.005 | -0.714 | -0.138 | -0.153 |
-| 3 | 0.208 | -0.447 | 0.763 | -0.108 |
-| 4 | 0.309 | 0.653 | -0.288 | -0.056 |
-| 5 | 0.490 | 0.569 | -0.003 | -0.076 |
-| 6 | 1.594 | 1.038 | 0.655 | -0.100 |
-| 7 | -2.232 | -1.569 | -0.559 | -0.104 |
-| 8 | 0.415 | 0.412 | 0.092 | -0.089 |
-| 9 | -0.587 | -1.005 | 0.505 | -0.087 |
-| 10 | 0.879 | 0.994 | 0.025 | -0.141 |
-| 11 | -2.485 | -2.595 | 0.256 | -0.146 |
-| 12 | 0.801 | 0.246 | 0.733 | -0.179 |
-| 13 | -2.985 | -2.761 | -0.113 | -0.112 |
-| 14 | 0.423 | 1.373 | -0.876 | -0.074 |
-| 15 | 1.147 | 1.831 | -0.557 | -0.127 |
-| 16 | -4.378 | -4.310 | -0.020 | -0.048 |
-| 17 | 3.438 | 3.664 | -0.101 | -0.125 |
-| 18 | 0.117 | 0.469 | -0.200 | -0.152 |
-| 19 | -2.530 | -2.174 | -0.257 | -0.099 |
-| 20 | -1.997 | -0.190 | -1.697 | -0.110 |
-| 21 | -0.856 | -0.032 | -0.838 | 0.014 |
-| 22 | 3.534 | 3.821 | -0.234 | -0.052 |
-| 23 | -2.300 | -0.831 | -1.369 | -0.100 |
-| 24 | 3.701 | 3.378 | 0.378 | -0.055 |
-| 25 | 0.372 | 1.351 | -0.875 | -0.105 |
-| 26 | 0.049 | -0.102 | 0.224 | -0.072 |
-| 27 | -0.235 | -0.694 | 0.523 | -0.064 |
-| 28 | -1.291 | -1.881 | 0.666 | -0.077 |
-| 29 | 4.429 | 4.266 | 0.209 | -0.047 |
-| 30 | 0.156 | 0.658 | -0.394 | -0.108 |
+| 1 | 0.812 | 1.674 | -0.803 | -0.059 |
+| 2 | -0.998 | -0.708 | -0.137 | -0.153 |
+| 3 | 0.208 | -0.444 | 0.758 | -0.106 |
+| 4 | 0.308 | 0.648 | -0.286 | -0.054 |
+| 5 | 0.488 | 0.564 | -0.003 | -0.074 |
+| 6 | 1.581 | 1.030 | 0.651 | -0.100 |
+| 7 | -2.215 | -1.556 | -0.555 | -0.104 |
+| 8 | 0.412 | 0.409 | 0.091 | -0.088 |
+| 9 | -0.582 | -0.997 | 0.501 | -0.086 |
+| 10 | 0.872 | 0.986 | 0.025 | -0.139 |
+| 11 | -2.467 | -2.575 | 0.254 | -0.146 |
+| 12 | 0.793 | 0.245 | 0.728 | -0.180 |
+| 13 | -2.962 | -2.739 | -0.112 | -0.111 |
+| 14 | 0.421 | 1.362 | -0.869 | -0.072 |
+| 15 | 1.139 | 1.817 | -0.553 | -0.125 |
+| 16 | -4.346 | -4.276 | -0.020 | -0.049 |
+| 17 | 3.411 | 3.636 | -0.100 | -0.125 |
+| 18 | 0.116 | 0.466 | -0.199 | -0.150 |
+| 19 | -2.510 | -2.157 | -0.255 | -0.098 |
+| 20 | -1.982 | -0.189 | -1.685 | -0.109 |
+| 21 | -0.847 | -0.032 | -0.832 | 0.017 |
+| 22 | 3.506 | 3.791 | -0.233 | -0.053 |
+| 23 | -2.282 | -0.824 | -1.359 | -0.099 |
+| 24 | 3.671 | 3.352 | 0.375 | -0.056 |
+| 25 | 0.370 | 1.341 | -0.868 | -0.103 |
+| 26 | 0.051 | -0.102 | 0.222 | -0.070 |
+| 27 | -0.231 | -0.689 | 0.519 | -0.062 |
+| 28 | -1.281 | -1.866 | 0.662 | -0.076 |
+| 29 | 4.393 | 4.233 | 0.207 | -0.048 |
+| 30 | 0.155 | 0.653 | -0.391 | -0.107 |

@@ -15,12 +15,12 @@ The parameters come from block runs at the same corner with mismatch switched of
 
 | corner | T, VDD | gm1 (uS) | gm3/gm1 | A (dB) | core offset (mV at INN) | k_off | systematic (mV) | switch share (mV) | step up / down (mV) | unit (nA) | noise (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 C, 1.8 V | 95.8 | 0.955 | 43.5 | -0.462 | 1.7208 | -0.497 | 0.298 | 0.477 / 0.492 | 28.0 | 207 |
-| ss_cold | 0 C, 1.7 V | 99.9 | 0.967 | 43.5 | -1.466 | 1.7541 | -2.379 | 0.193 | 0.413 / 0.428 | 25.3 | 194 |
-| ss_hot | 70 C, 1.7 V | 88.4 | 0.929 | 43.3 | -0.361 | 1.7186 | -0.395 | 0.226 | 0.448 / 0.460 | 24.4 | 255 |
-| ff_hot | 70 C, 1.9 V | 89.5 | 0.936 | 43.4 | 0.802 | 1.7183 | 1.796 | 0.417 | 0.564 / 0.579 | 30.8 | 277 |
+| tt | 27 C, 1.8 V | 94.8 | 0.956 | 42.6 | -0.771 | 1.7073 | -1.020 | 0.296 | 0.477 / 0.494 | 28.4 | 204 |
+| ss_cold | 0 C, 1.7 V | 97.8 | 0.968 | 42.7 | -1.738 | 1.7326 | -2.823 | 0.188 | 0.415 / 0.432 | 26.2 | 190 |
+| ss_hot | 70 C, 1.7 V | 87.4 | 0.929 | 42.2 | -0.678 | 1.6997 | -0.926 | 0.227 | 0.446 / 0.460 | 24.9 | 252 |
+| ff_hot | 70 C, 1.9 V | 89.1 | 0.937 | 42.2 | 0.466 | 1.7045 | 1.214 | 0.420 | 0.561 / 0.578 | 31.0 | 273 |
 
-The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest, mostly the charge that SX leaves on X. The noise parts at tt are amplify 135 uV, reset 114 uV, column 108 uV.
+The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest, mostly the charge that SX leaves on X. The noise parts at tt are amplify 133 uV, reset 110 uV, column 108 uV.
 
 ## Offset and trim coverage
 
@@ -28,10 +28,10 @@ Each corner draws 10000 dies with a fixed seed. dVth_pair and dVth_load are draw
 
 | corner | offset mean (mV) | offset sigma (mV) | \|mean\| + 3 sigma (mV) | largest (mV) | trim reach (mV) | coverage |
 |---|---|---|---|---|---|---|
-| tt | -0.509 | 1.514 | 5.052 | 6.40 | 14.8 / 15.3 | 100.00% |
-| ss_cold | -2.391 | 1.548 | 7.034 | 8.42 | 13.1 / 13.5 | 100.00% |
-| ss_hot | -0.407 | 1.504 | 4.920 | 6.44 | 13.1 / 13.5 | 100.00% |
-| ff_hot | 1.784 | 1.506 | 6.303 | 8.64 | 16.7 / 17.2 | 100.00% |
+| tt | -1.032 | 1.503 | 5.540 | 6.88 | 14.8 / 15.3 | 100.00% |
+| ss_cold | -2.835 | 1.529 | 7.421 | 8.79 | 13.2 / 13.7 | 100.00% |
+| ss_hot | -0.938 | 1.488 | 5.401 | 6.71 | 13.2 / 13.7 | 100.00% |
+| ff_hot | 1.203 | 1.494 | 5.686 | 8.01 | 16.6 / 17.2 | 100.00% |
 
 Note that the 30-die sample of the sign-off drew a larger pair part than these coefficients predict (doc/mismatch.md), so the model's sigma is the lower of the two.
 
@@ -41,10 +41,10 @@ The search runs at 27 C and 1.8 V of each corner's process, and the residual is 
 
 | corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 1.457 | 1.090 | 1.555 | 1.831 | 1.831 | yes | no |
-| ss_cold | 1.439 | 1.064 | 1.555 | 1.824 | 1.824 | yes | no |
-| ss_hot | 1.439 | 1.064 | 1.555 | 1.824 | 1.824 | yes | no |
-| ff_hot | 1.483 | 1.118 | 1.556 | 1.841 | 1.841 | yes | no |
+| tt | 1.439 | 1.081 | 1.528 | 1.806 | 1.806 | yes | no |
+| ss_cold | 1.397 | 1.041 | 1.513 | 1.783 | 1.783 | yes | no |
+| ss_hot | 1.397 | 1.041 | 1.513 | 1.783 | 1.783 | yes | no |
+| ff_hot | 1.473 | 1.114 | 1.539 | 1.826 | 1.826 | yes | no |
 
 ## Tester read noise and averaging
 
@@ -52,14 +52,14 @@ A tester's read carries 0.16 to 0.19 mV rms at COL. The search averages a set nu
 
 | read noise (mV rms) | 1 a code | 2 a code | 4 a code | 8 a code |
 |---|---|---|---|---|
-| 0 | 1.831 | 1.831 | 1.831 | 1.831 |
-| 0.06 | 1.849 | 1.841 | 1.839 | 1.834 |
-| 0.12 | 1.895 | 1.862 | 1.847 | 1.837 |
-| 0.18 | 1.966 | 1.899 | 1.873 | 1.853 |
-| 0.24 | 2.067 | 1.958 | 1.893 | 1.871 |
-| 0.3 | 2.178 | 2.015 | 1.928 | 1.881 |
+| 0 | 1.806 | 1.806 | 1.806 | 1.806 |
+| 0.06 | 1.826 | 1.815 | 1.812 | 1.809 |
+| 0.12 | 1.871 | 1.844 | 1.823 | 1.815 |
+| 0.18 | 1.943 | 1.880 | 1.847 | 1.827 |
+| 0.24 | 2.037 | 1.928 | 1.877 | 1.842 |
+| 0.3 | 2.143 | 1.992 | 1.911 | 1.859 |
 
-At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (1.966 mV). The datasheet gives the tester 4 reads a code, which holds it at 1.873 mV, 0.041 mV above noiseless reads, to keep margin for a noisier tester.
+At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (1.943 mV). The datasheet gives the tester 4 reads a code, which holds it at 1.847 mV, 0.041 mV above noiseless reads, to keep margin for a noisier tester.
 
 ![Offset before trim and its parts](model_offset.png)
 
