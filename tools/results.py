@@ -61,7 +61,9 @@ LABELS = {
     "trim_range_down_dies": "trim range down, each of 30 dies",
     "gain_fast_low_supply": "gain at ff_hot with a 1.7 V supply",
     "open_loop_gain_bottom": "core alone: open-loop gain at the bottom of the swing",
-    "open_loop_gain_bottom_low_supply": "the same at ff_hot with a 1.7 V supply",
+    "open_loop_gain_bottom_low_supply": "core alone: open-loop gain at the bottom of the swing, ff_hot at 1.7 V",
+    "open_loop_gain_top": "core alone: open-loop gain at the top of the swing",
+    "open_loop_gain_top_low_supply": "core alone: open-loop gain at the top of the swing, ff_hot at 1.7 V",
 }
 
 # BENCHES WITHOUT CELLS

@@ -117,38 +117,29 @@ the capacitor network are hand-written schematics with junction areas and estima
 signoff reports those rows as met on the schematic.
 
 <!-- results: written by tools/results.py -->
-Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN).
+Made at commit 4596f59 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from |
 |---|---|---|---|---|---|---|---|
-| offset sigma before trim, 30 dies (mV) | at most 3 | 2.061 | 2.106 | 2.054 | 2.054 | met | extracted core with schematic cells |
-| trim range up (mV) | at least 9 | 14.83 | 12.9 | 13.84 | 17.4 | met | extracted core with schematic cells |
-| trim range down (mV) | at least 9 | 15.44 | 13.45 | 14.34 | 18.13 | met | extracted core with schematic cells |
-| largest trim step (mV) | at most 0.8 | 0.5022 | 0.438 | 0.4662 | 0.5893 | met | extracted core with schematic cells |
-| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.869 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
-| stretch: the same within 1 mV (mV) | within 1 | 1.869 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells |
-| gain | 3.88 to 4.12 | 4.029 | 4.051 | 4.032 | 3.993 | met | extracted core with schematic cells |
-| settling of the step to 0.1% (us) | at most 1 | 0.8075 | 0.7775 | 0.7675 | 0.8375 | met | extracted core with schematic cells |
-| noise at COL, rms, from .noise (uV) | at most 500 | 207.1 | 193.8 | 255.3 | 276.8 | met | extracted core with schematic cells |
-| supply current (uA) | at most 40 | 17.02 | – | – | – | met | extracted core with schematic cells |
-| whole column after the trim search, dark read (mV) | within 0.8 | -0.05741 | – | – | – | met | extracted core with schematic cells |
-| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.7724 | 1.532 | 0.7915 | 0.9385 | met | extracted core with schematic cells |
-| phase margin (deg) | at least 60 | 86.23 | 87.11 | 86.87 | 85.44 | met | extracted core with schematic cells |
-| model against transistors, each die's offset (mV) | at most 0.3 | not measured | – | – | – | pending, not measured | no run yet |
-| trim logic: failed checks in its bench | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
-| trim logic: unknown outputs after reset | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
-| trim logic: setup slack after the flow (ns) | at least 0 | not measured | – | – | – | pending, not measured | no run yet |
-| trim logic: hold slack after the flow (ns) | at least 0 | not measured | – | – | – | pending, not measured | no run yet |
-| trim logic: routing and DRC violations | at most 0 | not measured | – | – | – | pending, not measured | no run yet |
-
-Pending rows (signoff/pending):
-
-- model_offset: the Python model of offset, trim residual and noise is not built yet, so its row has no bench.
-- logic_bench: the trim logic's self-checking bench is not built yet.
-- logic_reset: the trim logic's reset test in Icarus is not built yet.
-- logic_setup_slack: the trim logic's stock OpenROAD flow script is not built yet.
-- logic_hold_slack: the trim logic's stock OpenROAD flow script is not built yet.
-- logic_route: the trim logic's stock OpenROAD flow script is not built yet.
+| offset sigma before trim, 30 dies (mV) | at most 3 | 2.045 | 2.08 | 2.032 | 2.038 | met | extracted core with schematic cells |
+| trim range up (mV) | at least 9 | 14.79 | 12.96 | 13.77 | 17.19 | met | extracted core with schematic cells |
+| trim range down (mV) | at least 9 | 15.54 | 13.63 | 14.41 | 18.16 | met | extracted core with schematic cells |
+| largest trim step (mV) | at most 0.8 | 0.5062 | 0.445 | 0.4695 | 0.5913 | met | extracted core with schematic cells |
+| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.817 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
+| stretch: the same within 1 mV (mV) | within 1 | 1.817 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells |
+| gain | 3.88 to 4.12 | 4.034 | 4.06 | 4.048 | 3.994 | met | extracted core with schematic cells |
+| settling of the step to 0.1% (us) | at most 1 | 0.8195 | 0.7995 | 0.8025 | 0.8455 | met | extracted core with schematic cells |
+| noise at COL, rms, from .noise (uV) | at most 500 | 203.6 | 189.8 | 251.5 | 273.4 | met | extracted core with schematic cells |
+| supply current (uA) | at most 40 | 16.92 | – | – | – | met | extracted core with schematic cells |
+| whole column after the trim search, dark read (mV) | within 0.8 | -0.0893 | – | – | – | met | extracted core with schematic cells |
+| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.9905 | 1.912 | 1.12 | 0.6991 | met | extracted core with schematic cells |
+| phase margin (deg) | at least 60 | 86.76 | 88.84 | 88.5 | 85.53 | met | extracted core with schematic cells |
+| model against transistors, each die's offset (mV) | at most 0.3 | 0.1066 (die 21) | – | – | – | met | model against the extracted core with schematic cells |
+| trim logic: failed checks in its bench | at most 0 | 0 | – | – | – | met | RTL in Icarus |
+| trim logic: unknown outputs after reset | at most 0 | 0 | – | – | – | met | RTL in Icarus |
+| trim logic: setup slack after the flow (ns) | at least 0 | 5.852 | – | – | – | met | the stock OpenROAD flow |
+| trim logic: hold slack after the flow (ns) | at least 0 | 0.1533 | – | – | – | met | the stock OpenROAD flow |
+| trim logic: routing and DRC violations | at most 0 | 0 | – | – | – | met | the stock OpenROAD flow |
 
 The figure at each corner is the row's worst there, with its condition where the row sweeps any. A dash marks a corner that the row does not run at. Every figure is from a transistor-level simulation unless its source says model.
 <!-- end of results -->
@@ -158,34 +149,32 @@ leakage, the column's load, the pixel over several frames, power-up, the DAC ove
 at the crossing that leaves it the least headroom.
 
 <!-- own results: written by tools/results.py -->
-Made at commit 59b5445 by `signoff run signoff/rowmend.toml --out build/baseline` (SIGNOFF OPEN) and `signoff run signoff/core.toml --out build/h-doc/core` (SIGNOFF OPEN).
+Made at commit 4596f59 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| COL at the .noise operating point against the readout (mV) | within 10 | -0.02725 | -0.05396 | -1.17 | -1.177 | met | extracted core with schematic cells | rowmend |
-| OUT at the .noise operating point against its level (mV) | within 10 | 0.01258 | 0.01499 | 0.09169 | 0.08897 | met | extracted core with schematic cells | rowmend |
-| OUT at the loop bench's dark operating point (mV) | within 10 | 0.004448 | 0.003912 | 0.005194 | 0.005551 | met | extracted core with schematic cells | rowmend |
-| OUT at the loop bench's bright operating point (mV) | within 10 | 0.04256 | 0.05134 | 0.06663 | 0.03772 | met | extracted core with schematic cells | rowmend |
+| COL at the .noise operating point against the readout (mV) | within 10 | -0.02531 | -0.05675 | -1.168 | -1.156 | met | extracted core with schematic cells | rowmend |
+| OUT at the .noise operating point against its level (mV) | within 10 | 0.01275 | 0.01584 | 0.08894 | 0.08703 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's dark operating point (mV) | within 10 | 0.005339 | 0.004533 | 0.006208 | 0.006367 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's bright operating point (mV) | within 10 | 0.03967 | 0.04294 | 0.0466 | 0.03643 | met | extracted core with schematic cells | rowmend |
 | trim search read with 1 pA of leakage against a clean one (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
 | drift of COL over a trim search read with 1 pA of leakage (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
 | capacitance on COL (pF) | 1.9 to 2.1 | 1.991 | 2.022 | 2.028 | 1.956 | met | schematic | rowmend |
-| lag, a dark frame after a full-scale one, of full scale (%) | at most 1 | 0.06445 | 0.4744 | 0.1063 | 0.4432 | met | extracted core with schematic cells | rowmend |
-| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.00164 | 0.004571 | 0.004065 | 0.0007306 | met | extracted core with schematic cells | rowmend |
+| lag, a dark frame after a full-scale one, of full scale (%) | at most 1 | 0.07393 | 0.139 | 0.05658 | 0.5742 | met | extracted core with schematic cells | rowmend |
+| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.002187 | 0.006545 | 0.005445 | 0.001345 | met | extracted core with schematic cells | rowmend |
 | the amplifier's hold of a row, on the waveforms (us) | at most 3 | 1.798 | 1.798 | 1.798 | 1.798 | met | extracted core with schematic cells | rowmend |
 | light on a frame inside the amplifier's hold of it (us) | 0 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
-| every frame's read against its own light, of full scale (%) | at most 3 | 0.4547 | 1.042 | 0.6186 | 0.8075 | met | extracted core with schematic cells | rowmend |
-| peak current from VREF while the supply ramps (uA) | at most 20 | 8.357 | 8.287 | 8.117 | 8.279 | met | extracted core with schematic cells | rowmend |
-| peak current from VREFOUT while the supply ramps (uA) | at most 20 | 9.203 | 10.15 | 8.635 | 8.238 | met | extracted core with schematic cells | rowmend |
-| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.6108 (die 2) | – | – | – | met | extracted core with schematic cells | rowmend |
-| trim range up, each of 30 dies (mV) | at least 9 | 14.66 (die 30) | – | – | – | met | extracted core with schematic cells | rowmend |
-| trim range down, each of 30 dies (mV) | at least 9 | 15.27 (die 12) | – | – | – | met | extracted core with schematic cells | rowmend |
-| gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | – | – | – | 3.947 (1.7 V) | met | extracted core with schematic cells | rowmend |
-| core alone: open-loop gain at the bottom of the swing (dB) | at least 37.2 | 42.62 | 39.65 | – | 43.81 | met | extracted core | core |
-| the same at ff_hot with a 1.7 V supply (dB) | at least 37.2 | – | – | – | 26.64 (1.7 V) | missed, pending | extracted core | core |
-
-Pending rows (signoff/pending):
-
-- open_loop_gain_bottom_low_supply: missed at 26.6 dB against 37.2 dB (ff, 70 C, 1.7 V, core_gain on the extracted core): at OUT = VDD - 1.394 V, a full-scale read a full trim code below the dark level, M2 is 37 mV from triode. The closed-loop gain at the same crossing holds (gain_fast_low_supply, 3.947). Not mended yet, because it needs more room at the bottom of the swing, a change of the headroom window.
+| every frame's read against its own light, of full scale (%) | at most 3 | 0.4868 | 1.38 | 0.9826 | 0.8167 | met | extracted core with schematic cells | rowmend |
+| peak current from VREF while the supply ramps (uA) | at most 20 | 8.221 | 8.209 | 7.957 | 8.244 | met | extracted core with schematic cells | rowmend |
+| peak current from VREFOUT while the supply ramps (uA) | at most 20 | 9.03 | 9.303 | 8.619 | 8.074 | met | extracted core with schematic cells | rowmend |
+| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.6145 (die 2) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range up, each of 30 dies (mV) | at least 9 | 14.62 (die 30) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range down, each of 30 dies (mV) | at least 9 | 15.35 (die 12) | – | – | – | met | extracted core with schematic cells | rowmend |
+| gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | – | – | – | 3.973 (1.7 V) | met | extracted core with schematic cells | rowmend |
+| core alone: open-loop gain at the bottom of the swing (dB) | at least 37.8 | 43.83 | 42.63 | – | 44.5 | met | extracted core | core |
+| core alone: open-loop gain at the top of the swing (dB) | at least 37.8 | 39 | 39.68 | – | 37.85 | met | extracted core | core |
+| core alone: open-loop gain at the bottom of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 38.06 (1.7 V) | met | extracted core | core |
+| core alone: open-loop gain at the top of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 37.87 (1.7 V) | met | extracted core | core |
 <!-- end of own results -->
 
 The corners are:

@@ -99,9 +99,9 @@ The core's rows in signoff/core.toml bound the open-loop gain at both ends of th
 sized for the closed-loop gain at the gain of the dark level, about 42 dB. With beta = 0.15 the
 incremental gain at an end of the swing falls by 3%, the gain row's whole budget, between 42 and 37.8 dB.
 The top is a full trim code above the dark level at ff_hot (OUT = VDD - 0.204 V), the bottom a full-scale
-read and a full code below it (OUT = VDD - 1.347 V). The figures below are from a run of
-`signoff run signoff/core.toml` on a scratch copy of the design as committed, on the extracted layout,
-before the clean-clone run that the README names:
+read and a full code below it (OUT = VDD - 1.347 V). The figures below are from `signoff run
+signoff/core.toml` in the clean-clone run that `make test` made at commit 4596f59, on the extracted
+layout:
 
 | corner | gain at the top of the swing (dB) | gain at the bottom (dB) |
 |---|---|---|
