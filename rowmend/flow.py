@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError
+from .spice import ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 TIMING = ROOT / "flow" / "sta.tcl"
 CORNERS = ("slow", "fast")

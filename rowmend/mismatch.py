@@ -45,8 +45,33 @@ def size_factor(model, width, length):
 
 # DIE
 
-def probe(device, quantity):
-    return f"@m.{CORE_PATH}.{device.name}.msky130_fd_pr__{device.model}[{quantity}]"
+def probe(device, quantity, path=CORE_PATH):
+    return f"@m.{path}.{device.name}.msky130_fd_pr__{device.model}[{quantity}]"
+
+
+def pair_step(members, step, path=CORE_PATH):
+    """alter lines that raise M2's threshold by step/2 and lower M1's by as much, on top of the die's own."""
+    lines = []
+    for role, sign in (("pair_inn", 0.5), ("pair_inp", -0.5)):
+        lines += [f"alter {probe(device, 'delvto', path)} = {probe(device, 'delvto', path)} + {sign * step:.9g}"
+                  for device in members[role]]
+    return lines
+
+
+def role_shifts_mv(members, probes):
+    """{role: threshold shift in mV}, each role's fingers averaged by area, from the printed probes."""
+    found = {}
+    for role in roles.ROLES:
+        if missing := [device.name for device in members[role] if probe(device, "delvto") not in probes]:
+            raise MismatchError(f"the die printed no threshold shift for {missing[0]}")
+        shifts = {device.name: probes[probe(device, "delvto")] for device in members[role]}
+        found[role] = roles.area_average(shifts, members[role]) * 1e3
+    return found
+
+
+def offset_factor(plus_mv, minus_mv):
+    """k_off from two reads with the pair stepped by +STEP and -STEP."""
+    return (plus_mv - minus_mv) / (2 * STEP * 1e3)
 
 
 def die_deck(header, netlist, members, step=0.0):
@@ -55,8 +80,7 @@ def die_deck(header, netlist, members, step=0.0):
     lines += [f'.include "{RIG / name}"' for name in RIG_FILES]
     lines += [".param code=0", ".control", "set num_threads=1"]
     if step:
-        for role, sign in (("pair_inn", 0.5), ("pair_inp", -0.5)):
-            lines += [f"alter {probe(device, 'delvto')} = {probe(device, 'delvto')} + {sign * step:.9g}" for device in members[role]]
+        lines += pair_step(members, step)
     lines += ["run"]
     lines += [f"print {probe(device, 'delvto')}" for role in roles.ROLES for device in members[role]]
     lines += [f"print {probe(device, 'gm')}" for role in ("pair_inp", "load_diode") for device in members[role]]
@@ -85,12 +109,12 @@ def die_figures(members, base, plus, minus):
                 if not math.isclose(moved, sign * share * STEP, rel_tol=1e-3):
                     raise MismatchError(f"the threshold of {device.name} moved {moved:g} V, not {sign * share * STEP:g} V")
     figures = {"offset_mv": offset}
+    shifts = role_shifts_mv(members, probes)
     for role, label in LABELS.items():
-        shifts = {device.name: probes[probe(device, "delvto")] for device in members[role]}
-        figures[f"dvth_{label}_mv"] = roles.area_average(shifts, members[role]) * 1e3
+        figures[f"dvth_{label}_mv"] = shifts[role]
     figures["gm1_us"] = sum(probes[probe(device, "gm")] for device in members["pair_inp"]) * 1e6
     figures["gm3_us"] = sum(probes[probe(device, "gm")] for device in members["load_diode"]) * 1e6
-    figures["k_off"] = (plus[0] - minus[0]) / (2 * STEP * 1e3)
+    figures["k_off"] = offset_factor(plus[0], minus[0])
     if not figures["k_off"] > 0 or figures["gm1_us"] <= 0 or figures["gm3_us"] <= 0:
         raise MismatchError(f"the offset factor {figures['k_off']:g} and gm {figures['gm1_us']:g} uS, {figures['gm3_us']:g} uS "
                             "must all be positive")

@@ -11,18 +11,11 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import mismatch, readout, roles, spice, trim
+from . import measure, mismatch, post, readout, roles, spice, trim
 
 RIG = readout.RIG
-NOMINAL_GAIN = 4.0
 SEARCH = (27.0, 1.8)
 RESIDUAL_CONDITIONS = ((0.0, 1.7), (0.0, 1.9), (70.0, 1.7), (70.0, 1.9))
-
-# Pair threshold step for the offset factor (V)
-STEP = 1e-3
-
-# The model must give each die's offset within this of the transistors (mV)
-AGREEMENT_MV = 0.3
 
 
 class ModelError(RuntimeError):
@@ -152,17 +145,13 @@ def nominal(header):
     return text if count else header
 
 
-def core_probe(device, quantity):
-    return f"@m.xcore.{device.name}.msky130_fd_pr__{device.model}[{quantity}]"
-
-
 def core_deck(header, netlist, members):
     """The core alone, INN servoed to hold OUT at the dark level: gm, offset and gain at code 0, and the trim transfer."""
     lines = ["Rowmend model: core at the dark level", header.rstrip("\n"), f'.include "{netlist}"',
              readout.inlined(RIG / "core_open_loop.spice").rstrip("\n"),
              ".control", "set num_threads=1", "alter vtarget dc = $&out_dark", "op"]
     for role in ("pair_inp", "load_diode"):
-        total = " + ".join(core_probe(device, "gm") for device in members[role])
+        total = " + ".join(mismatch.probe(device, "gm", "xcore") for device in members[role])
         lines += [f"let {role}_gm_us = ({total})*1e6", f'echo "{role}_gm_us = $&{role}_gm_us"']
     lines += [
         "alter @vgain[acmag] = 1", "ac lin 1 1 1", "let gain_db = vdb(out)", 'echo "gain_db = $&gain_db"',
@@ -192,10 +181,8 @@ def amplifier_deck(header, netlist, members, step=0.0):
               "xamp col out vref vrefout phi1x phi1o test vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss scamp",
               readout.inlined(spice.ROOT / "cells" / "scamp.spice").rstrip("\n"),
               ".param code=0", ".control", "set num_threads=1"]
-    for role, sign in (("pair_inn", 0.5), ("pair_inp", -0.5)):
-        for device in members[role] if step else ():
-            probe = f"@m.{AMPLIFIER_PATH}.{device.name}.msky130_fd_pr__{device.model}[delvto]"
-            lines += [f"alter {probe} = {probe} + {sign * step:.9g}"]
+    if step:
+        lines += mismatch.pair_step(members, step, AMPLIFIER_PATH)
     lines += ["run", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -214,10 +201,10 @@ def block_parameters(header, netlist, folder, members, temp=None, vdd=None, tag=
     gm1, gm3, gain, vos, up, down, dac = need(core, ("pair_inp_gm_us", "load_diode_gm_us", "gain_db", "vos_zero_mv",
                                                     "shift_up_mv", "shift_down_mv", "dac_up_ua"), "core run")
     dark = {}
-    for name, step in (("zero", 0.0), ("up", STEP), ("down", -STEP)):
+    for name, step in (("zero", 0.0), ("up", mismatch.STEP), ("down", -mismatch.STEP)):
         found = spice.run(amplifier_deck(header, netlist, members, step), folder, f"amplifier{tag}_{name}")
         dark[name], = need(found, ("offset_mv",), "amplifier run")
-    k_off = (dark["up"] - dark["down"]) / (2 * STEP * 1e3)
+    k_off = mismatch.offset_factor(dark["up"], dark["down"])
     if not k_off > 0 or gm1 <= 0 or gm3 <= 0 or not up > 0 or not down > 0:
         raise ModelError(f"the block runs give k_off {k_off:g}, gm1 {gm1:g} uS, gm3 {gm3:g} uS and input steps of "
                          f"{up:g} and {down:g} mV over 31 codes, which must all be positive")
@@ -228,14 +215,12 @@ def block_parameters(header, netlist, folder, members, temp=None, vdd=None, tag=
 
 def noise_parts(header, netlist, folder):
     """The noise bench's .noise parts at COL, in uV rms, under the header's corner."""
-    from . import post
-
     body = readout.inlined(spice.ROOT / "benches" / "noise.sp").split("\n", 1)[1]
     text = "\n".join(["Rowmend model: noise parts", nominal(header).rstrip("\n"), f'.include "{netlist}"', body])
     spice.run(text, folder, "run")
     try:
         found = post.noise(Path(folder))
-    except Exception as error:
+    except measure.MeasureError as error:
         raise ModelError(f"the noise run gave no parts: {error}") from None
     return tuple((name, found[f"{name}_uv"]) for name in ("amplify", "reset", "column"))
 
@@ -267,12 +252,7 @@ def area_um2(netlist_text):
 
 def split_draws(members, probes):
     """(dVth(M2) - dVth(M1), dVth(M4) - dVth(M3)) in mV, each role's fingers averaged by area."""
-    mean = {}
-    for role in roles.ROLES:
-        if missing := [device.name for device in members[role] if mismatch.probe(device, "delvto") not in probes]:
-            raise ModelError(f"the die printed no threshold shift for {missing[0]}")
-        shifts = {device.name: probes[mismatch.probe(device, "delvto")] for device in members[role]}
-        mean[role] = roles.area_average(shifts, members[role]) * 1e3
+    mean = mismatch.role_shifts_mv(members, probes)
     return mean["pair_inn"] - mean["pair_inp"], mean["load_out"] - mean["load_diode"]
 
 
@@ -381,9 +361,8 @@ def coverage(p, offsets):
     """Share of dies whose offset the trim range can bring within half a step."""
     covered = 0
     for offset in offsets:
-        reach = trim.LARGEST * (p.step_down_mv if offset > 0 else p.step_up_mv)
         step = p.step_down_mv if offset > 0 else p.step_up_mv
-        covered += abs(offset) <= reach + step / 2
+        covered += abs(offset) <= (trim.LARGEST + 0.5) * step
     return covered / len(offsets)
 
 
@@ -486,7 +465,7 @@ def document(found, results, table, enough, count, runs):
         "core alone, INN servoed to hold OUT at the dark level, gives gm1, gm3, the open-loop gain, the core's own "
         "input offset at code 0, the trim transfer over all 63 codes and the DAC unit current. The amplifier and its "
         "bias alone, COL held at VREF by TEST, are read in the dark at code 0 and again with the pair's thresholds "
-        f"moved by +{STEP * 500:g} and -{STEP * 500:g} mV, which gives the systematic offset and k_off. The noise "
+        f"moved by +{mismatch.STEP * 500:g} and -{mismatch.STEP * 500:g} mV, which gives the systematic offset and k_off. The noise "
         "bench's deck gives the noise parts. The model bench of the sign-off makes the same block runs for every die "
         "and holds the model against that die's transistors (row model_offset).",
         "",

@@ -86,7 +86,7 @@ def test_draws_split_into_pair_and_mirror_differences_by_area():
 
 def test_a_missing_draw_fails():
     members = roles.roles((CASES / "core_fingers.spice").read_text())
-    with pytest.raises(ModelError, match="no threshold shift"):
+    with pytest.raises(model.mismatch.MismatchError, match="no threshold shift"):
         model.split_draws(members, {})
 
 

@@ -15,10 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
 import results  # noqa: E402
-from rowmend import measure, spice  # noqa: E402
+from rowmend import measure, post, spice  # noqa: E402
+from rowmend.function import NOMINAL_GAIN  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-NOMINAL_GAIN = 4.0
 
 
 class PlotError(RuntimeError):
@@ -38,26 +38,6 @@ def transfer(log):
     if len(codes) != 63:
         raise PlotError(f"{log} holds {len(codes)} transfer points, not 63")
     return codes, levels
-
-
-def table(path, count):
-    """The columns of a wrdata file of count vectors, each after its own copy of the scale."""
-    if not path.exists():
-        raise PlotError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise PlotError(f"{path}:{number} is not a row of numbers") from None
-        if len(row) != 2 * count:
-            raise PlotError(f"{path}:{number} has {len(row)} columns, not {2 * count}")
-        rows.append(row)
-    if not rows:
-        raise PlotError(f"{path} is empty")
-    return [[row[index] for row in rows] for index in range(2 * count)]
 
 
 def printed(path, *names):
@@ -101,7 +81,7 @@ def plot_trim(runs, path, run):
 
 # STEP RESPONSE
 def plot_step(runs, path, run):
-    times, out, _, column = table(runs / "step" / "tt" / "step.txt", 2)
+    times, out, _, column = post.columns(runs / "step" / "tt" / "step.txt", 2)
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.plot([t * 1e6 for t in times], out, label="OUT", linewidth=1)
     axis.plot([t * 1e6 for t in times], column, label="COL", linewidth=1)
@@ -136,7 +116,7 @@ def plot_settling(runs, path, run):
         folder = runs / "step" / corner
         start, final = printed(folder / "run.log", "step_start", "step_final")
         gain, settle = printed(folder / "post.log", "gain", "settle_us")
-        times, out, _, column = table(folder / "step.txt", 2)
+        times, out, _, column = post.columns(folder / "step.txt", 2)
         after, errors = settling_error(times, out, column, start, final, gain)
         axis.semilogy([t * 1e6 for t in after], errors, linewidth=0.8, label=f"{corner}, {settle:.3g} us")
     axis.axhline(0.1, color="k", linewidth=0.8, linestyle="--", label="0.1%")
@@ -159,7 +139,7 @@ def plot_noise(runs, path, run, corner="tt"):
     ]
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for name, scale, label in parts:
-        frequency, density = table(folder / name, 1)
+        frequency, density = post.columns(folder / name, 1)
         axis.loglog(frequency, [value * scale * 1e9 for value in density], linewidth=0.9, label=label)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("density referred to COL (nV/sqrt(Hz))")
