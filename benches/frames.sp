@@ -3,6 +3,7 @@ Rowmend frames: one pixel read over eight frames with the readout's own resets
 .include rig/column.spice
 .include rig/trim_static.spice
 .include rig/frames.spice
+.include rig/frames_light.spice
 .param code=0
 .csparam stop_time={t_end}
 .csparam sample_time={bright_first + t_x}
@@ -11,7 +12,7 @@ Rowmend frames: one pixel read over eight frames with the readout's own resets
 
 .control
 set num_threads=1
-save out vrefout xcolumn.col phi1x test read i(vlight)
+save out vrefout xcolumn.col phi1x hold read i(vlight)
 
 * LIGHT FOR A FULL-SCALE FRAME
 * The light's own step at COL is close to proportional to the light, so two runs up to the first full-scale
@@ -32,6 +33,6 @@ echo "light_na = $&light_na"
 alterparam light = $&const.light_now
 reset
 tran 1n $&stop_time
-wrdata frames.txt v(out) v(vrefout) v(xcolumn.col) v(phi1x) v(test) v(read) i(vlight)
+wrdata frames.txt v(out) v(vrefout) v(xcolumn.col) v(phi1x) v(hold) v(read) i(vlight)
 .endc
 .end

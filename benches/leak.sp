@@ -10,9 +10,13 @@ xcore vref x out vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss core
 
 * LEAKAGE
 * 1 pA on the selected row's photodiode and 1 pA on the column line (other rows' junctions, stray light),
-* with the tester reading 10 us after PHI1X falls. SEL is low and TEST holds COL at VREF, so neither may
+* with the tester reading 10 us after PHI1X falls. SEL is low and the hold follower holds COL, so neither may
 * reach the offset that the trim search sees.
 .param leak=0
+.csparam sample_time={t_x}
+.csparam late_start={t_x + 9.9u}
+.csparam late_end={t_x + 10.1u}
+.csparam stop_time={t_x + 10.2u}
 ileak_pd pd vss {leak}
 ileak_col col vss {leak}
 
@@ -30,9 +34,9 @@ alterparam leak = 0
 reset
 alter rtie_cf = 1e15
 alter rtie_pd = 1e15
-tran 1n 11.2u 0 10n
-meas tran out_clean avg v(out) from=10.9u to=11.1u
-meas tran reference_clean avg v(vrefout) from=10.9u to=11.1u
+tran 1n $&stop_time 0 10n
+meas tran out_clean avg v(out) from=$&late_start to=$&late_end
+meas tran reference_clean avg v(vrefout) from=$&late_start to=$&late_end
 let const.offset_clean = (out_clean - reference_clean)*1000/4
 
 * LEAKING
@@ -40,11 +44,11 @@ alterparam leak = 1p
 reset
 alter rtie_cf = 1e15
 alter rtie_pd = 1e15
-tran 1n 11.2u 0 10n
-meas tran out_leak avg v(out) from=10.9u to=11.1u
-meas tran reference_leak avg v(vrefout) from=10.9u to=11.1u
-meas tran col_sample find v(col) at=1u
-meas tran col_late avg v(col) from=10.9u to=11.1u
+tran 1n $&stop_time 0 10n
+meas tran out_leak avg v(out) from=$&late_start to=$&late_end
+meas tran reference_leak avg v(vrefout) from=$&late_start to=$&late_end
+meas tran col_sample find v(col) at=$&sample_time
+meas tran col_late avg v(col) from=$&late_start to=$&late_end
 let offset_leak = (out_leak - reference_leak)*1000/4
 let col_drift_mv = (col_late - col_sample)*1000
 echo "col_drift_mv = $&col_drift_mv"

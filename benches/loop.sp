@@ -3,6 +3,8 @@ Rowmend loop: loop gain of the amplify phase at OUT by Tian's method, at the dar
 .include rig/amplify_column.spice
 .include rig/trim_static.spice
 .include rig/pixel_readout.spice
+.csparam stop_time={t_end}
+.csparam read_time={t_read}
 .param code=0 light=0
 .csparam supply={vdd}
 
@@ -29,10 +31,10 @@ let drop = 0
 * DARK READOUT
 alter rtie_cf = 1e15
 alter rtie_pd = 1e15
-tran 1n 3u
-meas tran pd_read avg v(pd) from=2.9u to=3u
-meas tran x_read avg v(x) from=2.9u to=3u
-meas tran out_read avg v(out) from=2.9u to=3u
+tran 1n $&stop_time
+meas tran pd_read avg v(pd) from=$&read_time to=$&stop_time
+meas tran x_read avg v(x) from=$&read_time to=$&stop_time
+meas tran out_read avg v(out) from=$&read_time to=$&stop_time
 let const.pd_level = pd_read
 let const.x_level = x_read
 let const.out_level = out_read
@@ -40,7 +42,9 @@ let const.out_level = out_read
 * AMPLIFY PHASE
 alter vrst dc = 0
 alter vrstd dc = $&supply
-alter vtest dc = 0
+alter vhold dc = 0
+alter vrstr dc = 0
+alter vrstdr dc = $&supply
 alter vphi1x dc = 0
 alter vphi1o dc = 0
 alter vtie_pd dc = $&const.pd_level

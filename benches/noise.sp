@@ -3,6 +3,8 @@ Rowmend noise: noise at COL of a dark readout, an estimate from .noise
 .include rig/amplify_column.spice
 .include rig/trim_static.spice
 .include rig/pixel_readout.spice
+.csparam stop_time={t_end}
+.csparam read_time={t_read}
 .param code=0 light=0
 
 * CORE
@@ -31,11 +33,11 @@ let noise_gain = 0
 * Devices make no noise in a transient, so the readout only sets the levels for .noise.
 alter rtie_cf = 1e15
 alter rtie_pd = 1e15
-tran 1n 3u
-meas tran pd_read avg v(pd) from=2.9u to=3u
-meas tran col_read avg v(col) from=2.9u to=3u
-meas tran x_read avg v(x) from=2.9u to=3u
-meas tran out_read avg v(out) from=2.9u to=3u
+tran 1n $&stop_time
+meas tran pd_read avg v(pd) from=$&read_time to=$&stop_time
+meas tran col_read avg v(col) from=$&read_time to=$&stop_time
+meas tran x_read avg v(x) from=$&read_time to=$&stop_time
+meas tran out_read avg v(out) from=$&read_time to=$&stop_time
 let const.pd_level = pd_read
 let const.col_level = col_read
 let const.out_level = out_read
@@ -48,7 +50,9 @@ let const.supply = v(vdd_source)[0]
 option gmin=1e-15
 alter vrst dc = 0
 alter vrstd dc = $&const.supply
-alter vtest dc = 0
+alter vhold dc = 0
+alter vrstr dc = 0
+alter vrstdr dc = $&const.supply
 alter vphi1x dc = 0
 alter vphi1o dc = 0
 alter vtie_pd dc = $&const.pd_level

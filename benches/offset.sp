@@ -1,4 +1,4 @@
-Rowmend offset: dark readout at code 0, COL held at VREF
+Rowmend offset: dark readout at code 0, COL held at the dark level
 .include rig/supply.spice
 .include rig/column.spice
 .include rig/trim_static.spice

@@ -1,33 +1,44 @@
 pixel and column load readout
-.param reset_width=500n flush_width=100n light=1.6n
+.param reset_width=500n flush_width=100n light=1.6n t0=600n
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iiref vdd iref 2u
-xbias iref vbn 0 bias
+xbias iref vbn vbns 0 bias
 
 * CONTROLS
 * Two flushed resets of the same width, the first one before integration and the second one after the signal
-* sample. Each opens with RSTD low and COL held at VREF for flush_width, as the column's TEST switch does.
-vrst rst_drive 0 pwl(0 0 50n 0 51n {vdd} {51n+reset_width} {vdd} {52n+reset_width} 0
-+ 2400n 0 2401n {vdd} {2401n+reset_width} {vdd} {2402n+reset_width} 0)
+* sample. Each opens with RSTD low and HOLD holding COL at the replica's level for flush_width. The replica
+* resets from power-up with XFER high until the first flush ends, and again before the second hold.
+vrst rst_drive 0 pwl(0 0 {t0+50n} 0 {t0+51n} {vdd} {t0+51n+reset_width} {vdd} {t0+52n+reset_width} 0
++ {t0+2400n} 0 {t0+2401n} {vdd} {t0+2401n+reset_width} {vdd} {t0+2402n+reset_width} 0)
 rrst rst_drive rst 1k
-vrstd rstd_drive 0 pwl(0 {vdd} 50n {vdd} 51n 0 {51n+flush_width} 0 {52n+flush_width} {vdd}
-+ 2400n {vdd} 2401n 0 {2401n+flush_width} 0 {2402n+flush_width} {vdd})
+vrstd rstd_drive 0 pwl(0 {vdd} {t0+50n} {vdd} {t0+51n} 0 {t0+51n+flush_width} 0 {t0+52n+flush_width} {vdd}
++ {t0+2400n} {vdd} {t0+2401n} 0 {t0+2401n+flush_width} 0 {t0+2402n+flush_width} {vdd})
 rrstd rstd_drive rstd 1k
-vtest test_drive 0 pwl(0 0 50n 0 51n {vdd} {51n+flush_width} {vdd} {52n+flush_width} 0
-+ 2400n 0 2401n {vdd} {2401n+flush_width} {vdd} {2402n+flush_width} 0)
-rtest test_drive test 1k
-xtest col test vref 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vsel sel_drive 0 pwl(0 0 1900n 0 1901n {vdd})
+vhold hold_drive 0 pwl(0 0 {t0+50n} 0 {t0+51n} {vdd} {t0+51n+flush_width} {vdd} {t0+52n+flush_width} 0
++ {t0+2400n} 0 {t0+2401n} {vdd} {t0+2401n+flush_width} {vdd} {t0+2402n+flush_width} 0)
+rhold hold_drive hold 1k
+
+* REPLICA
+vrstr rstr_drive 0 pwl(0 {vdd} {t0-50n} {vdd} {t0-48n} 0
++ {t0+1801n} 0 {t0+1803n} {vdd} {t0+2301n} {vdd} {t0+2303n} 0)
+rrstr rstr_drive rstr 1k
+vrstdr rstdr_drive 0 pwl(0 0 100n 0 102n {vdd} {t0+1801n} {vdd} {t0+1803n} 0 {t0+1901n} 0 {t0+1903n} {vdd})
+rrstdr rstdr_drive rstdr 1k
+vxfer xfer_drive 0 pwl(0 {vdd} {t0+51n+flush_width} {vdd} {t0+53n+flush_width} 0
++ {t0+2305n} 0 {t0+2307n} {vdd} {t0+2401n+flush_width} {vdd} {t0+2403n+flush_width} 0)
+rxfer xfer_drive xfer 1k
+xreplica vhold rstr rstdr xfer vdd 0 replica
+vsel sel_drive 0 pwl(0 0 {t0+1900n} 0 {t0+1901n} {vdd})
 rsel sel_drive sel 1k
 
 * LIGHT
-ilight pd 0 pulse(0 {light} 800n 1n 1n 1u 10u)
+ilight pd 0 pulse(0 {light} {t0+800n} 1n 1n 1u 10u)
 
 * PIXEL AND COLUMN
 xpixel col rst rstd sel pd vdd 0 pixel
-xload col vbn 0 colload
+xload col vbns hold vhold vdd 0 colload
 
 * AMPLIFIER INPUT
 * the resistor stands in for the closed loop's impedance at X, about (C_next + Cf)/(gm1 Cf)
@@ -37,7 +48,7 @@ vref vref 0 0.635
 
 * COLUMN CAPACITANCE PROBE
 vprobe probe_col 0 dc 0.45 ac 1
-xprobe_load probe_col vbn 0 colload
+xprobe_load probe_col vbns 0 vhold vdd 0 colload
 xprobe_pixel probe_col 0 probe_vdd 0 probe_pd probe_vdd 0 pixel
 vprobe_pd probe_pd 0 1.1
 vprobe_vdd probe_vdd 0 {vdd}
@@ -49,6 +60,14 @@ vprobe_diode probe_diode 0 dc 1.1 ac 1
 xprobe_diode 0 probe_diode sky130_fd_pr__diode_pw2nd_05v5 area=5.29 perim=9.2
 
 .ic v(pd)=0.9
+.csparam time_stop={t0+4100n}
+.csparam time_dark={t0+790n}
+.csparam time_signal={t0+2390n}
+.csparam time_pulse={t0+2900n}
+.csparam time_before={t0+3900n}
+.csparam time_window={t0+2000n}
+.csparam time_step={t0+2400n}
+.csparam time_step_mid={t0+2400.5n}
 
 .control
 set num_threads=1
@@ -67,9 +86,9 @@ repeat 3
   alterparam reset_width = 500n
   alterparam light = $&const.light_now
   reset
-  tran 1n 4100n 0 1n
-  meas tran pd_dark find v(pd) at=790n
-  meas tran pd_signal find v(pd) at=2390n
+  tran 1n $&time_stop 0 1n
+  meas tran pd_dark find v(pd) at=$&time_dark
+  meas tran pd_signal find v(pd) at=$&time_signal
   let const.light_before = const.light_used
   let const.fall_before = const.fall_used
   let const.light_used = const.light_now
@@ -81,17 +100,17 @@ repeat 3
 end
 
 * MAIN READOUT
-meas tran col_signal find v(col) at=2390n
-meas tran pd_pulse find v(pd) at=2900n
+meas tran col_signal find v(col) at=$&time_signal
+meas tran pd_pulse find v(pd) at=$&time_pulse
 let last = length(time) - 1
 let pd_reset = v(pd)[last]
 let col_reset = v(col)[last]
-meas tran col_before find v(col) at=3900n
+meas tran col_before find v(col) at=$&time_before
 let follower_gain = (col_reset - col_signal) / (pd_reset - pd_signal)
-meas tran idd avg i(vdd) from=2000n to=4100n
+meas tran idd avg i(vdd) from=$&time_window to=$&time_stop
 let outside = abs(v(col) - col_reset) gt 0.25m
-let after = time gt 2400n
-let settle = vecmax(time * outside * after) - 2400.5n
+let after = time gt $&time_step
+let settle = vecmax(time * outside * after) - $&time_step_mid
 let light_na = const.light_used*1e9
 let fall = const.fall_used
 print light_na fall pd_dark pd_signal pd_pulse pd_reset col_signal col_reset col_before follower_gain idd settle

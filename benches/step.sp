@@ -6,6 +6,7 @@ Rowmend step: a 0.25 V light step through the pixel into the next stage's load
 .param code=0 light=7n
 .csparam signal_time={t_rst - 50n}
 .csparam level_time={t_end}
+.csparam stop_time={t_end}
 
 .control
 set num_threads=1
@@ -20,7 +21,7 @@ let light_step = 0
 let column_low = 0
 alterparam light = $&const.light_first
 reset
-tran 1n 3u
+tran 1n $&stop_time
 meas tran signal find v(xcolumn.col) at=$&signal_time
 meas tran level find v(xcolumn.col) at=$&level_time
 let const.light_step = const.light_first*0.25/(level - signal)
@@ -31,7 +32,7 @@ echo "light_na = $&light_na"
 * The flush takes COL to VREF and OUT out of its range, so the excursion is printed with the settling.
 alterparam light = $&const.light_step
 reset
-tran 1n 3u
+tran 1n $&stop_time
 wrdata step.txt v(out) v(xcolumn.col)
 meas tran out_max max v(out) from=$&signal_time to=$&level_time
 meas tran out_min min v(out) from=$&signal_time to=$&level_time

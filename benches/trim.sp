@@ -3,6 +3,8 @@ Rowmend trim: all 63 levels, one dark readout each
 .include rig/column.spice
 .include rig/trim_static.spice
 .include rig/dark_test.spice
+.csparam stop_time={t_end}
+.csparam read_time={t_read}
 
 .control
 set num_threads=1
@@ -12,9 +14,9 @@ let code = 0
 while code < 64
   alterparam code = $&code
   reset
-  tran 1n 2u 0 10n
-  meas tran out_dark avg v(out) from=1.9u to=2u
-  meas tran reference avg v(vrefout) from=1.9u to=2u
+  tran 1n $&stop_time 0 10n
+  meas tran out_dark avg v(out) from=$&read_time to=$&stop_time
+  meas tran reference avg v(vrefout) from=$&read_time to=$&stop_time
   let const.levels[const.code] = (out_dark - reference) * 1000 / 4
   let const.code = const.code + 1
 end

@@ -1,10 +1,10 @@
-.subckt scamp COL OUT VREF VREFOUT PHI1X PHI1O TEST VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
-xnet COL X OUT VREF VREFOUT PHI1X PHI1O TEST VDD VSS scnet
+.subckt scamp COL OUT VREF VREFOUT PHI1X PHI1O VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+xnet COL X OUT VREF VREFOUT PHI1X PHI1O VDD VSS scnet
 xcore VREF X OUT VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS core
 .ends scamp
 
 * The switched-capacitor network is a subcircuit of its own, so that the loop bench can break the loop at OUT.
-.subckt scnet COL X OUT VREF VREFOUT PHI1X PHI1O TEST VDD VSS
+.subckt scnet COL X OUT VREF VREFOUT PHI1X PHI1O VDD VSS
 
 * SAMPLING CAPACITOR
 * Four 200 fF units (w = l = 9.85 um) and a piece of about 85 fF. The piece matches Cgd2 and the X to OUT coupling
@@ -28,10 +28,6 @@ xsx X PHI1X VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xso OUT PHI1O_B VREFOUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsoinvn PHI1O_B PHI1O VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsoinvp PHI1O_B PHI1O VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* TEST SWITCH
-* holds COL at VREF during the trim search, with SEL low, so that no pixel leakage is trimmed out
-xtest COL TEST VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE ESTIMATES
 cwire_x X VSS 5f

@@ -1,5 +1,6 @@
 """Post script of the frames bench: every read of one pixel over several frames against its own light."""
 
+import math
 import sys
 
 from . import measure
@@ -9,7 +10,7 @@ NOMINAL_GAIN = 4.0
 FULL_SCALE = 1.0  # V at OUT
 BRIGHT_RANGE = (0.5, 1.05)  # of full scale, for the light's own step at COL
 LIGHT_FRACTION = 0.01  # of the brightest frame's light; a frame below it is dark
-SIGNALS = ("out", "vrefout", "col", "phi1x", "test", "read", "light")
+SIGNALS = ("out", "vrefout", "col", "phi1x", "hold", "read", "light")
 
 
 def crossings(times, values, level, rising):
@@ -45,11 +46,11 @@ def frames(times, wave):
     """One dict a read: the sample, the read window, the hold, the light and the read.
 
     A read is one window of the next stage's strobe. Its frame's signal sample is the last fall of PHI1X
-    before the window, and PHI1X must not rise again before the window ends. A frame with TEST high at its
+    before the window, and PHI1X must not rise again before the window ends. A frame with HOLD high at its
     sample is an offset read. The light's own step is COL just before the frame's light against COL at the
     sample, and a dark frame's step is zero.
     """
-    strobe, phi1x, light, test = wave["read"], wave["phi1x"], wave["light"], wave["test"]
+    strobe, phi1x, light, hold = wave["read"], wave["phi1x"], wave["light"], wave["hold"]
     starts = crossings(times, strobe, max(strobe) / 2, rising=True)
     ends = crossings(times, strobe, max(strobe) / 2, rising=False)
     if not starts:
@@ -59,16 +60,16 @@ def frames(times, wave):
     falls = crossings(times, phi1x, max(phi1x) / 2, rising=False)
     rises = crossings(times, phi1x, max(phi1x) / 2, rising=True)
     peak = max(light)
-    if peak <= 0:
-        raise measure.MeasureError("no frame has light")
-    threshold = LIGHT_FRACTION * peak
-    ons = crossings(times, light, threshold, rising=True)
-    offs = crossings(times, light, threshold, rising=False)
-    if light[0] > threshold:
-        ons.insert(0, times[0])
-    if len(offs) < len(ons):
-        offs.append(times[-1])
-    lit_spans = list(zip(ons, offs))
+    lit_spans = []
+    threshold = LIGHT_FRACTION * peak if peak > 0 else math.inf
+    if peak > 0:
+        ons = crossings(times, light, threshold, rising=True)
+        offs = crossings(times, light, threshold, rising=False)
+        if light[0] > threshold:
+            ons.insert(0, times[0])
+        if len(offs) < len(ons):
+            offs.append(times[-1])
+        lit_spans = list(zip(ons, offs))
 
     found = []
     previous_end = times[0]
@@ -90,26 +91,56 @@ def frames(times, wave):
             before = max(lit[0] - 1, 0)
             step = wave["col"][before] - measure.value_at(times, wave["col"], sample)
         output = average(times, wave["out"], start, end) - average(times, wave["vrefout"], start, end)
-        held = measure.value_at(times, test, sample) > max(phi1x) / 2
+        held = measure.value_at(times, hold, sample) > max(phi1x) / 2
         found.append({"sample": sample, "end": end, "hold": end - sample, "overlap": overlap, "bright": bright,
                       "step": step, "read": output, "offset": held})
         previous_end = end
     return found
 
 
-def figures(folder):
-    """Lag, history and the worst read in % of full scale, each read referred to the offset read before it.
-
-    Each read's error is OUT - VREFOUT, less the offset read, plus four times its light's own step at COL.
-    """
-    times, wave = waveforms(folder / "frames.txt")
+def offset_first(times, wave):
+    """The frames of a record whose first read is the trim search's offset read and whose others are the pixel's."""
     everything = frames(times, wave)
     if not everything[0]["offset"]:
-        raise measure.MeasureError("the first read is not an offset read with TEST high")
+        raise measure.MeasureError("the first read is not an offset read with HOLD high")
     if any(frame["offset"] for frame in everything[1:]):
-        raise measure.MeasureError("TEST is high at the sample of a pixel's frame")
+        raise measure.MeasureError("HOLD is high at the sample of a pixel's frame")
     if everything[0]["bright"] or everything[0]["overlap"]:
         raise measure.MeasureError("the offset read has light")
+    if len(everything) < 2:
+        raise measure.MeasureError("no pixel frame follows the offset read")
+    return everything
+
+
+def dark(folder):
+    """The pixel's dark reads against the trim search's read, and the held COL against a dark pixel's.
+
+    dark_readout_mv is the mean dark read through the pixel less the offset read, referred to COL, and
+    hold_level_mv is COL at the offset read's sample, held by the hold follower, less the mean of COL at the
+    dark frames' samples.
+    """
+    times, wave = waveforms(folder / "frames.txt")
+    everything = offset_first(times, wave)
+    if any(frame["bright"] for frame in everything):
+        raise measure.MeasureError("a frame of the dark record has light")
+    offset, pixel = everything[0], everything[1:]
+    read = sum(frame["read"] for frame in pixel) / len(pixel)
+    column = sum(measure.value_at(times, wave["col"], frame["sample"]) for frame in pixel) / len(pixel)
+    held = measure.value_at(times, wave["col"], offset["sample"])
+    return {"dark_readout_mv": (read - offset["read"]) / NOMINAL_GAIN * 1e3, "hold_level_mv": (held - column) * 1e3,
+            "offset_mv": offset["read"] / NOMINAL_GAIN * 1e3, "dark_mv": read / NOMINAL_GAIN * 1e3,
+            "held_col_v": held, "dark_col_v": column, "frame_count": len(pixel)}
+
+
+def figures(folder):
+    """Lag, history and the worst read in % of full scale.
+
+    Each read's error is OUT - VREFOUT, less the offset read, plus four times its light's own step at COL.
+    Lag is a dark frame right after a full-scale frame against the mean of the dark frames before any light,
+    so that it shows what the light left behind and nothing of the trim.
+    """
+    times, wave = waveforms(folder / "frames.txt")
+    everything = offset_first(times, wave)
     offset = everything[0]["read"]
     found = everything[1:]
     for frame in found:
@@ -121,7 +152,9 @@ def figures(folder):
                                        f"outside {BRIGHT_RANGE[0]:g} to {BRIGHT_RANGE[1]:g} of full scale")
 
     bright = [number for number, frame in enumerate(found) if frame["bright"]]
-    if not bright or bright[0] == 0:
+    if not bright:
+        raise measure.MeasureError("no frame has light")
+    if bright[0] == 0:
         raise measure.MeasureError("no full-scale frame follows dark frames")
     if len(bright) < 2:
         raise measure.MeasureError("no full-scale frame follows another one")
@@ -132,9 +165,11 @@ def figures(folder):
     def pct(volts):
         return abs(volts) / FULL_SCALE * 100
 
+    before = [frame["read"] for frame in found[:bright[0]]]
+    dark_level = sum(before) / len(before)
     first = found[bright[0]]["error"]
     result = {
-        "lag_pct": max(pct(found[number]["error"]) for number in lagging),
+        "lag_pct": max(pct(found[number]["read"] - dark_level) for number in lagging),
         "history_pct": max(pct(found[number]["error"] - first) for number in bright[1:]),
         "error_pct": max(pct(frame["error"]) for frame in found),
         "hold_us": max(frame["hold"] for frame in everything) * 1e6,
@@ -149,9 +184,11 @@ def figures(folder):
     return result
 
 
-def main():
-    return report(figures)
+def main(argv):
+    if argv not in ([], ["dark"]):
+        raise SystemExit("usage: python3 -m rowmend.frames [dark]")
+    return report(dark if argv else figures)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

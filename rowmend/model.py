@@ -171,14 +171,14 @@ AMPLIFIER_PATH = "xamp.xcore"
 
 
 def amplifier_deck(header, netlist, members, step=0.0):
-    """The amplifier and its bias alone, COL held at VREF by TEST, read in the dark at code 0.
+    """The amplifier, its bias and the column load with its hold, COL held at the dark level, read in the dark at code 0.
 
     The pair's thresholds are moved by +step/2 on M2 and -step/2 on M1, for the offset factor.
     """
     lines = [f"Rowmend model: amplifier dark level, pair step {step * 1e3:g} mV", header.rstrip("\n"), f'.include "{netlist}"']
     lines += [readout.inlined(RIG / name).rstrip("\n") for name in AMPLIFIER_RIG]
-    lines += ["xbias iref vbn vss bias",
-              "xamp col out vref vrefout phi1x phi1o test vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss scamp",
+    lines += ["xbias iref vbn vbns vss bias", "xload col vbns hold vhold vdd vss colload",
+              "xamp col out vref vrefout phi1x phi1o vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss scamp",
               readout.inlined(spice.ROOT / "cells" / "scamp.spice").rstrip("\n"),
               ".param code=0", ".control", "set num_threads=1"]
     if step:
@@ -463,8 +463,8 @@ def document(found, results, table, enough, count, runs):
         "",
         "The parameters come from block runs at the same corner with mismatch switched off (MC_MM_SWITCH = 0). The "
         "core alone, INN servoed to hold OUT at the dark level, gives gm1, gm3, the open-loop gain, the core's own "
-        "input offset at code 0, the trim transfer over all 63 codes and the DAC unit current. The amplifier and its "
-        "bias alone, COL held at VREF by TEST, are read in the dark at code 0 and again with the pair's thresholds "
+        "input offset at code 0, the trim transfer over all 63 codes and the DAC unit current. The amplifier, its "
+        "bias and the column load, COL held by the hold follower, are read in the dark at code 0 and again with the pair's thresholds "
         f"moved by +{mismatch.STEP * 500:g} and -{mismatch.STEP * 500:g} mV, which gives the systematic offset and k_off. The noise "
         "bench's deck gives the noise parts. The model bench of the sign-off makes the same block runs for every die "
         "and holds the model against that die's transistors (row model_offset).",

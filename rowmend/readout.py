@@ -1,4 +1,4 @@
-"""Dark readouts of the whole column with COL held at VREF, for the trim search and its benches."""
+"""Dark readouts of the whole column, held for the trim search or through the pixel, for the search and its benches."""
 
 import os
 import re
@@ -12,6 +12,7 @@ COLUMN = spice.ROOT / "cells" / "column.spice"
 TOP = "xcolumn"
 STATIC_RIG = ("supply.spice", "column.spice", "trim_static.spice", "dark_test.spice", "dark_measure.spice")
 LOGIC_RIG = ("trim_sequence.spice", "trim_logic.spice", "column.spice", "dark_test.spice", "dark_measure.spice")
+PIXEL_RIG = ("supply.spice", "column.spice", "trim_static.spice", "pixel_readout.spice", "dark_measure.spice")
 TRIM_PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 SETTLE = "3u"
 
@@ -74,16 +75,22 @@ def probes(netlist_text):
     return shifts
 
 
-def dark_deck(header, netlist, code, folder, logic=False, shifts=None):
+def dark_deck(header, netlist, code, folder, logic=False, shifts=None, pixel=False):
     """A deck that prints offset_mv, OUT minus VREFOUT referred to COL, after the code is set.
+
+    The read holds COL with SEL low, as the trim search reads, or with pixel one dark row is read through the
+    pixel with the product's own resets.
 
     With logic the supply ramps from zero and trim_ctrl shifts the code in first, and the levels of the
     TRIM pins are measured once the load is done.
     """
     if not 0 <= code <= 63:
         raise ValueError(f"{code} is not a six-bit trim code")
+    if logic and pixel:
+        raise ValueError("a read through the pixel takes its code from the bench, not from the trim register")
+    rig = LOGIC_RIG if logic else PIXEL_RIG if pixel else STATIC_RIG
     lines = [f"Rowmend dark readout at code {code}", header.rstrip("\n"), f'.include "{netlist}"']
-    lines += [linked_cosim(inlined(RIG / name), folder).rstrip("\n") for name in (LOGIC_RIG if logic else STATIC_RIG)]
+    lines += [linked_cosim(inlined(RIG / name), folder).rstrip("\n") for name in rig]
     lines += [f".param code={code}"]
     if logic:
         # The read waits 3 us after the load. Switching the DAC groups kicks VBN by about 18 mV and the bias
@@ -137,7 +144,7 @@ class Die:
         self.cpu_seconds = []
         self.done = {}
 
-    def read(self, code, temp=None, vdd=None):
+    def read(self, code, temp=None, vdd=None, pixel=False):
         """OUT minus VREFOUT at COL, in mV, at the header's own conditions where none are given.
 
         The conditions are always written afresh, so that a read at the header's own conditions is the same
@@ -146,12 +153,12 @@ class Die:
         temp = self.conditions[0] if temp is None else temp
         vdd = self.conditions[1] if vdd is None else vdd
         header = spice.with_conditions(self.header, temp, vdd)
-        deck = dark_deck(header, self.netlist, code, self.folder, self.logic, self.shifts)
+        deck = dark_deck(header, self.netlist, code, self.folder, self.logic and not pixel, self.shifts, pixel)
         if deck in self.done:
             return self.done[deck]
 
         self.runs += 1
-        name = f"read{self.runs:02d}_code{code}"
+        name = f"read{self.runs:02d}_code{code}{'_pixel' if pixel else ''}"
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         found = spice.run(deck, self.folder, name)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -159,7 +166,7 @@ class Die:
 
         if "offset_mv" not in found:
             raise spice.SpiceError(f"read {self.runs} at code {code} printed no offset_mv")
-        if self.logic and (loaded := loaded_code(found, vdd)) != code:
+        if self.logic and not pixel and (loaded := loaded_code(found, vdd)) != code:
             raise spice.SpiceError(f"trim_ctrl holds code {loaded} after shifting in {code} (read {self.runs})")
         self.check_shifts(found)
         self.done[deck] = found["offset_mv"]

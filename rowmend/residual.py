@@ -1,4 +1,4 @@
-"""The residual and trimmed benches: the trim search at 27 C and 1.8 V, then a dark readout at the row's temperature and supply."""
+"""The residual and trimmed benches: the trim search at 27 C and 1.8 V, then dark readouts, held and through the pixel, at the row's temperature and supply."""
 
 import sys
 
@@ -17,12 +17,15 @@ def main(argv):
         die = readout.Die(header, netlist, folder, logic=logic)
         code, _, _ = trim.search(lambda code: die.read(code, SEARCH_TEMP, SEARCH_VDD))
         dark = die.read(code)
+        through = None if logic else die.read(code, pixel=True)
     except (trim.TrimSearchError, spice.SpiceError, roles.RoleError) as error:
         print(f"Error: {error}")
         return 1
 
     # FIGURES
     print(f"{'dark_mv' if logic else 'residual_mv'} = {dark:.6g}")
+    if through is not None:
+        print(f"readout_mv = {through:.6g}")
     print(f"code = {code}")
     print(f"reads = {die.runs}")
     print(f"read_cpu_s = {max(die.cpu_seconds):.3g}")

@@ -20,22 +20,23 @@ OFFSET = 0.004
 KNOWN = [(0, 0, 0.002), (6.5, 0.2, -0.79), (0, 0, -0.03), (6.5, 0.2, -0.77), (0, 0, -0.012)]
 
 
-def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, test_frames=1):
+def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, held=DARK):
     """frames.txt as wrdata writes it, from breakpoints: PHI1X falls at fall, light from 0.4 to 0.7 us,
     COL falls by the step until 0.8 us and is reset from 1.2 to 1.4 us, the strobe reads from 2.9 us.
-    TEST is high over the first test_frames frames, which read offset."""
+    HOLD is high over the first hold_frames frames, which read offset with COL held at held."""
     points = {}
 
     def at(moment, **levels):
         points.setdefault(round(moment, 15), {}).update(levels)
 
-    at(0, out=VREFOUT, col=DARK, phi1x=1.8, test=1.8 if test_frames else 0, read=0, light=0)
-    if test_frames:
-        at(test_frames * ROW, test=1.8)
-        at(test_frames * ROW + EDGE, test=0)
-    rows = [(0, 0, offset)] * test_frames + [(light, step, output + offset) for light, step, output in table]
+    at(0, out=VREFOUT, col=held if hold_frames else DARK, phi1x=1.8, hold=1.8 if hold_frames else 0, read=0, light=0)
+    if hold_frames:
+        at(hold_frames * ROW, hold=1.8)
+        at(hold_frames * ROW + EDGE, hold=0)
+    rows = [(0, 0, offset)] * hold_frames + [(light, step, output + offset) for light, step, output in table]
     for number, (light, step, output) in enumerate(rows):
         start = number * ROW
+        level = held if number < hold_frames else DARK
         at(start + fall, phi1x=1.8)
         at(start + fall + EDGE, phi1x=0)
         at(start + ROW, phi1x=0)
@@ -44,16 +45,16 @@ def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, test_frames=1):
         at(start + 2.9e-6 + EDGE, read=1.8)
         at(start + ROW - EDGE, read=1.8)
         at(start + ROW, read=0)
-        at(start + 0.4e-6, light=0, col=DARK)
+        at(start + 0.4e-6, light=0, col=level)
         at(start + 0.4e-6 + EDGE, light=light * 1e-9)
         at(start + 0.7e-6, light=light * 1e-9)
         at(start + 0.7e-6 + EDGE, light=0)
-        at(start + 0.8e-6, col=DARK - step)
-        at(start + 1.2e-6, col=DARK - step, out=VREFOUT)
-        at(start + 1.4e-6, col=DARK, out=VREFOUT + output)
+        at(start + 0.8e-6, col=level - step)
+        at(start + 1.2e-6, col=level - step, out=VREFOUT)
+        at(start + 1.4e-6, col=level, out=VREFOUT + output)
         at(start + ROW, out=VREFOUT + output)
         at(start + ROW + EDGE, out=VREFOUT)
-    at(len(rows) * ROW + 50e-9, out=VREFOUT, col=DARK, phi1x=1.8, test=0, read=0, light=0)
+    at(len(rows) * ROW + 50e-9, out=VREFOUT, col=DARK, phi1x=1.8, hold=0, read=0, light=0)
 
     times = sorted(points)
     rows = []
@@ -84,7 +85,8 @@ def test_known_frames_give_their_figures():
     assert figures["frame2_step_mv"] == pytest.approx(200.0, abs=1e-6)
     assert figures["frame2_error_pct"] == pytest.approx(1.0, abs=1e-6)
     assert figures["frame4_error_pct"] == pytest.approx(3.0, abs=1e-6)
-    assert figures["lag_pct"] == pytest.approx(3.0, abs=1e-6)
+    # lag: the dark frame after light against the dark frame before any, -0.03 against 0.002
+    assert figures["lag_pct"] == pytest.approx(3.2, abs=1e-6)
     assert figures["history_pct"] == pytest.approx(2.0, abs=1e-6)
     assert figures["error_pct"] == pytest.approx(3.0, abs=1e-6)
     assert figures["overlap_us"] == 0
@@ -100,14 +102,49 @@ def test_the_hold_runs_from_the_fall_of_phi1x_to_the_end_of_the_read(tmp_path):
 def test_reads_are_referred_to_the_offset_read(tmp_path):
     # a larger offset moves every raw read with it, so no figure changes
     figures = frames.figures(write_frames(tmp_path, offset=-0.02))
-    assert figures["lag_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["lag_pct"] == pytest.approx(3.2, abs=1e-6)
     assert figures["frame2_read_mv"] == pytest.approx(-810.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("test_frames, match", [(0, "not an offset read"), (2, "TEST is high")])
-def test_the_offset_read_must_come_first_and_alone(tmp_path, test_frames, match):
+@pytest.mark.parametrize("hold_frames, match", [(0, "not an offset read"), (2, "HOLD is high")])
+def test_the_offset_read_must_come_first_and_alone(tmp_path, hold_frames, match):
     with pytest.raises(MeasureError, match=match):
-        frames.figures(write_frames(tmp_path, test_frames=test_frames))
+        frames.figures(write_frames(tmp_path, hold_frames=hold_frames))
+
+
+def test_lag_is_judged_against_the_dark_frames_before_the_light_not_the_offset_read(tmp_path):
+    # every dark frame reads 5 mV above the offset read, and the one after light 2 mV more
+    table = [(0, 0, 0.005), (6.5, 0.2, -0.8), (0, 0, 0.007), (6.5, 0.2, -0.8), (0, 0, 0.005)]
+    assert frames.figures(write_frames(tmp_path, table))["lag_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_a_dark_record_gives_the_dark_read_and_the_held_level(tmp_path):
+    # two dark frames 0.8 and 1.2 mV above the offset read at OUT, COL held 3 mV below the dark level
+    figures = frames.dark(write_frames(tmp_path, [(0, 0, 0.0008), (0, 0, 0.0012)], held=DARK - 0.003))
+    assert figures["dark_readout_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["hold_level_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["frame_count"] == 2
+
+
+def test_a_dark_read_below_the_offset_read_keeps_its_sign(tmp_path):
+    figures = frames.dark(write_frames(tmp_path, [(0, 0, -0.0008), (0, 0, -0.0008)], held=DARK + 0.002))
+    assert figures["dark_readout_mv"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["hold_level_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("hold_frames, table, match", [
+    (1, [(0, 0, 0), (6.5, 0.2, -0.8)], "has light"),
+    (0, [(0, 0, 0), (0, 0, 0)], "not an offset read"),
+    (1, [], "no pixel frame"),
+])
+def test_a_dark_record_that_cannot_be_judged_fails(tmp_path, hold_frames, table, match):
+    with pytest.raises(MeasureError, match=match):
+        frames.dark(write_frames(tmp_path, table, hold_frames=hold_frames))
+
+
+def test_a_missing_dark_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="frames.txt is missing"):
+        frames.dark(tmp_path)
 
 
 def test_a_read_that_answers_its_light_has_no_error(tmp_path):
@@ -120,7 +157,7 @@ def test_a_read_that_answers_its_light_has_no_error(tmp_path):
 @pytest.mark.parametrize("first, second", [(-0.03, -0.012), (-0.012, -0.03)])
 def test_the_worst_lag_is_taken_in_either_order(tmp_path, first, second):
     table = [KNOWN[0], KNOWN[1], (0, 0, first), KNOWN[3], (0, 0, second)]
-    assert frames.figures(write_frames(tmp_path, table))["lag_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert frames.figures(write_frames(tmp_path, table))["lag_pct"] == pytest.approx(3.2, abs=1e-6)
 
 
 @pytest.mark.parametrize("later", [-0.77, -0.81])
@@ -177,8 +214,8 @@ def test_a_file_with_too_few_columns_fails(tmp_path):
 def test_main_prints_figures_and_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
     shutil.copytree(CASES / "frames_known", tmp_path, dirs_exist_ok=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert frames.main() == 0
-    assert re.search(r"(?m)^lag_pct = 3$", capsys.readouterr().out)
+    assert frames.main([]) == 0
+    assert re.search(r"(?m)^lag_pct = 3.2$", capsys.readouterr().out)
     (tmp_path / "frames.txt").unlink()
-    assert frames.main() == 1
+    assert frames.main([]) == 1
     assert "frames.txt is missing" in capsys.readouterr().out

@@ -85,6 +85,20 @@ def test_a_logic_deck_reads_after_the_load_and_measures_the_pins(tmp_path, monke
     assert not re.search(r"(?m)^vdd ", deck)
 
 
+def test_a_pixel_deck_reads_one_dark_row_through_the_pixel(tmp_path):
+    deck = readout.dark_deck(HEADER, CELLS, 46, tmp_path, pixel=True)
+    assert "ONE ROW THROUGH THE PIXEL" in deck and "DARK READOUT WITH COL HELD" not in deck
+    assert re.findall(r"(?m)^\.param code=\S+", deck)[-1] == ".param code=46"
+    assert "offset_mv" in deck
+    with pytest.raises(ValueError, match="trim register"):
+        readout.dark_deck(HEADER, CELLS, 46, tmp_path, logic=True, pixel=True)
+
+
+def test_a_held_deck_is_the_search_read(tmp_path):
+    deck = readout.dark_deck(HEADER, CELLS, 46, tmp_path)
+    assert "DARK READOUT WITH COL HELD" in deck and "ONE ROW THROUGH THE PIXEL" not in deck
+
+
 def test_a_code_outside_six_bits_is_refused(tmp_path):
     with pytest.raises(ValueError):
         readout.dark_deck(HEADER, CELLS, 64, tmp_path)
@@ -180,6 +194,7 @@ def test_the_residual_bench_prints_its_figure_and_code(tmp_path, monkeypatch, ca
     assert residual.main([]) == 0
     printed = capsys.readouterr().out
     assert re.search(r"(?m)^residual_mv = 0$", printed) and re.search(r"(?m)^code = 38$", printed)
+    assert re.search(r"(?m)^readout_mv = 0$", printed)
     assert "dark_mv" not in printed
     with pytest.raises(SystemExit, match="usage"):
         residual.main(["--logik"])

@@ -3,9 +3,9 @@
 * COLUMN BY BLOCKS
 * The bench places the core itself, so that the loop bench can break OUT between the core and scnet.
 xpixel col rst rstd sel pd vdd vss pixel
-xload col vbn vss colload
-xbias iref vbn vss bias
-xnet col x out vref vrefout phi1x phi1o test vdd vss scnet
+xload col vbns hold vhold vdd vss colload
+xbias iref vbn vbns vss bias
+xnet col x out vref vrefout phi1x phi1o vdd vss scnet
 .include ../../cells/scamp.spice
 
 * OPERATING POINT TIES

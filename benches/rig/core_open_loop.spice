@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vdd_core vdd_core 0 {vdd}
 vdd_probe vdd_probe 0 {vdd}
 iref vdd iref 2u
-xbias iref vbn 0 bias
+xbias iref vbn vbns 0 bias
 
 * REFERENCE AND GAIN STIMULUS
 .param vrefp=0.635

@@ -1,12 +1,16 @@
 * A BRIGHT ROW THEN A DARK ROW THROUGH THE PIXEL
 * Each row opens the exposure with a flushed reset, samples the signal level on COL, then resets again so
 * that COL rises to the reset level and OUT falls by four times the step. For each flush RSTD is low and
-* TEST holds COL at VREF. The controls come up with the supply, as they would from logic on the same rail.
+* HOLD holds COL at the pixel's dark level. The replica resets before every hold, ending t_lead before it,
+* and XFER passes its level to VHOLD until the hold's flush ends. Its first reset comes with the supply and
+* runs with XFER high throughout.
+* The controls come up with the supply, as they would from logic on the same rail.
 * The first row starts 3 us after the trim load, because switching the DAC groups kicks VBN and the bias
 * filter needs that long to bring the offset back within 0.05 mV.
 .param light=0 t_settle=3u t_bright={t_loaded+t_settle} t_row=3u t_dark={t_bright+t_row} t_end={t_dark+t_row}
-.param t_flush=0.1u t_soft=0.4u t_open={t_flush+t_soft} t_light=0.7u t_light_end=0.9u t_x=1.2u t_o=1.3u
-.param t_rst=1.4u t_rst_end={t_rst+t_flush+t_soft} t_read=2.9u
+.param t_flush=0.1u t_soft=0.4u t_open={t_flush+t_soft} t_delay=0.8u t_lead=0.1u t_light=0.7u t_light_end=0.9u
+.param t_x={t_open+t_delay} t_o={t_x+0.1u} t_rst=1.6u t_rst_end={t_rst+t_open} t_read={t_rst_end+t_delay}
+.param t_replica={t_lead+t_open} t_init={t_power+0.1u}
 
 * ROW CONTROLS
 vrst rst_source 0 pwl(0 0 {t_power} {vdd}
@@ -20,11 +24,29 @@ vrstd rstd_source 0 pwl(0 0 {t_power} {vdd}
 + {t_dark} {vdd} {t_dark+edge} 0 {t_dark+t_flush} 0 {t_dark+t_flush+edge} {vdd}
 + {t_dark+t_rst} {vdd} {t_dark+t_rst+edge} 0 {t_dark+t_rst+t_flush} 0 {t_dark+t_rst+t_flush+edge} {vdd})
 vsel sel_source 0 pwl(0 0 {t_power} {vdd})
-vtest test_source 0 pwl(0 0
+vhold hold_source 0 pwl(0 0
 + {t_bright} 0 {t_bright+edge} {vdd} {t_bright+t_flush} {vdd} {t_bright+t_flush+edge} 0
 + {t_bright+t_rst} 0 {t_bright+t_rst+edge} {vdd} {t_bright+t_rst+t_flush} {vdd} {t_bright+t_rst+t_flush+edge} 0
 + {t_dark} 0 {t_dark+edge} {vdd} {t_dark+t_flush} {vdd} {t_dark+t_flush+edge} 0
 + {t_dark+t_rst} 0 {t_dark+t_rst+edge} {vdd} {t_dark+t_rst+t_flush} {vdd} {t_dark+t_rst+t_flush+edge} 0)
+
+* REPLICA CONTROLS
+vrstr rstr_source 0 pwl(0 0 {t_power} {vdd} {t_init+t_open} {vdd} {t_init+t_open+edge} 0
++ {t_bright-t_replica} 0 {t_bright-t_replica+edge} {vdd} {t_bright-t_lead} {vdd} {t_bright-t_lead+edge} 0
++ {t_bright+t_rst-t_replica} 0 {t_bright+t_rst-t_replica+edge} {vdd} {t_bright+t_rst-t_lead} {vdd} {t_bright+t_rst-t_lead+edge} 0
++ {t_dark-t_replica} 0 {t_dark-t_replica+edge} {vdd} {t_dark-t_lead} {vdd} {t_dark-t_lead+edge} 0
++ {t_dark+t_rst-t_replica} 0 {t_dark+t_rst-t_replica+edge} {vdd} {t_dark+t_rst-t_lead} {vdd} {t_dark+t_rst-t_lead+edge} 0)
+vrstdr rstdr_source 0 pwl(0 0 {t_power} {vdd} {t_init} {vdd} {t_init+edge} 0 {t_init+t_flush} 0 {t_init+t_flush+edge} {vdd}
++ {t_bright-t_replica} {vdd} {t_bright-t_replica+edge} 0 {t_bright-t_replica+t_flush} 0 {t_bright-t_replica+t_flush+edge} {vdd}
++ {t_bright+t_rst-t_replica} {vdd} {t_bright+t_rst-t_replica+edge} 0 {t_bright+t_rst-t_replica+t_flush} 0 {t_bright+t_rst-t_replica+t_flush+edge} {vdd}
++ {t_dark-t_replica} {vdd} {t_dark-t_replica+edge} 0 {t_dark-t_replica+t_flush} 0 {t_dark-t_replica+t_flush+edge} {vdd}
++ {t_dark+t_rst-t_replica} {vdd} {t_dark+t_rst-t_replica+edge} 0 {t_dark+t_rst-t_replica+t_flush} 0 {t_dark+t_rst-t_replica+t_flush+edge} {vdd})
+
+vxfer xfer_source 0 pwl(0 0 {t_power} {vdd} {t_init+t_replica+t_flush} {vdd} {t_init+t_replica+t_flush+edge} 0
++ {t_bright-t_lead+edge} 0 {t_bright-t_lead+2*edge} {vdd} {t_bright+t_flush} {vdd} {t_bright+t_flush+edge} 0
++ {t_bright+t_rst-t_lead+edge} 0 {t_bright+t_rst-t_lead+2*edge} {vdd} {t_bright+t_rst+t_flush} {vdd} {t_bright+t_rst+t_flush+edge} 0
++ {t_dark-t_lead+edge} 0 {t_dark-t_lead+2*edge} {vdd} {t_dark+t_flush} {vdd} {t_dark+t_flush+edge} 0
++ {t_dark+t_rst-t_lead+edge} 0 {t_dark+t_rst-t_lead+2*edge} {vdd} {t_dark+t_rst+t_flush} {vdd} {t_dark+t_rst+t_flush+edge} 0)
 
 * AMPLIFIER RESET
 vphi1x phi1x_source 0 pwl(0 0 {t_power} {vdd} {t_bright+t_x} {vdd} {t_bright+t_x+edge} 0
@@ -36,7 +58,7 @@ vphi1o phi1o_source 0 pwl(0 0 {t_power} {vdd} {t_bright+t_o} {vdd} {t_bright+t_o
 rrst rst_source rst 1k
 rrstd rstd_source rstd 1k
 rsel sel_source sel 1k
-rtest test_source test 1k
+rhold hold_source hold 1k
 rphi1x phi1x_source phi1x 1k
 rphi1o phi1o_source phi1o 1k
 

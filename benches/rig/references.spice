@@ -13,5 +13,12 @@ rref vref_source vref 100
 vrefout vrefout_source 0 pwl(0 {supply_start*vrefout} {t_power} {vrefout})
 rrefout vrefout_source vrefout 100
 
+* REPLICA DARK PIXEL
+* One for the sensor. Its controls come with each bench's row timing.
+xreplica vhold rstr rstdr xfer vdd vss replica
+rrstr rstr_source rstr 1k
+rrstdr rstdr_source rstdr 1k
+rxfer xfer_source xfer 1k
+
 * NEXT STAGE
 cnext out vss 0.5p

@@ -5,13 +5,13 @@ xselect COL SEL SOURCE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 .ends pixel
 
 * colload
-.subckt colload COL VBN VSS
-xsink COL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.subckt colload COL VBNS HOLD VHOLD VDD VSS
+xsink COL VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwire_col COL VSS 1.6p
 .ends colload
 
 * bias
-.subckt bias IREF VBN VSS
+.subckt bias IREF VBN VBNS VSS
 xdiode IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfilter IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=108
 .ends bias
