@@ -43,6 +43,7 @@ let const.out_level = out_read
 alter vrst dc = 0
 alter vrstd dc = $&supply
 alter vhold dc = 0
+alter vsel dc = $&supply
 alter vrstr dc = 0
 alter vrstdr dc = $&supply
 alter vphi1x dc = 0

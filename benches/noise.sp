@@ -51,6 +51,7 @@ option gmin=1e-15
 alter vrst dc = 0
 alter vrstd dc = $&const.supply
 alter vhold dc = 0
+alter vsel dc = $&const.supply
 alter vrstr dc = 0
 alter vrstdr dc = $&const.supply
 alter vphi1x dc = 0

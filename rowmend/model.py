@@ -11,7 +11,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import measure, mismatch, post, readout, roles, spice, trim
+from . import frames, measure, mismatch, post, readout, roles, spice, trim
 
 RIG = readout.RIG
 SEARCH = (27.0, 1.8)
@@ -40,13 +40,14 @@ class Parameters:
     step_down_mv: float      # trim step at COL, negative codes, as a magnitude
     unit_na: float           # DAC unit current
     noise_parts_uv: tuple = ()   # .noise parts at COL, as (name, uV rms) pairs
+    readout_mv: float | None = None   # dark read through the pixel less the held read, at COL
 
     @classmethod
     def from_dict(cls, data):
         names = [field.name for field in dataclasses.fields(cls)]
         if not isinstance(data, dict):
             raise ModelError("a parameter set must be a table of named values")
-        if missing := [name for name in names if name not in data and name != "noise_parts_uv"]:
+        if missing := [name for name in names if name not in data and name not in ("noise_parts_uv", "readout_mv")]:
             raise ModelError(f"the parameters give no {', '.join(missing)}")
         if unknown := sorted(set(data) - set(names)):
             raise ModelError(f"the parameters hold unknown names {', '.join(unknown)}")
@@ -58,6 +59,9 @@ class Parameters:
                     values[name] = tuple((str(part), float(value)) for part, value in parts)
                 except (TypeError, ValueError):
                     raise ModelError(f"noise_parts_uv must be pairs of a name and a number, not {parts!r}") from None
+                continue
+            if name == "readout_mv" and data.get(name) is None:
+                values[name] = None
                 continue
             value = data[name]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -126,6 +130,13 @@ def trimmed(search_p, p, pair_mv, load_mv, read_noise_mv=0.0, reads=1, draw=None
 
     code, _, _ = trim.search(read, reads=reads)
     return code, offset_mv(p, pair_mv, load_mv) + trim_level_mv(p, code)
+
+
+def readout_mv(p):
+    """What a dark read through the pixel adds to the held read that the search trims, at p's conditions."""
+    if p.readout_mv is None:
+        raise ModelError(f"the parameters at {p.temp:g} C and {p.vdd:g} V hold no read through the pixel")
+    return p.readout_mv
 
 
 def noise_uv(p):
@@ -225,6 +236,19 @@ def noise_parts(header, netlist, folder):
     return tuple((name, found[f"{name}_uv"]) for name in ("amplify", "reset", "column"))
 
 
+def readout_term(header, netlist, folder, temp, vdd, tag=""):
+    """The dark bench's read through the pixel less its held read, at COL, mismatch switched off."""
+    header = spice.with_conditions(nominal(header), temp, vdd)
+    body = readout.inlined(spice.ROOT / "benches" / "dark.sp").split("\n", 1)[1]
+    text = "\n".join([f"Rowmend model: dark read through the pixel{tag}", header.rstrip("\n"), f'.include "{netlist}"', body])
+    place = Path(folder) / f"dark{tag}"
+    spice.run(text, place, "run")
+    try:
+        return frames.dark(place)["dark_readout_mv"]
+    except measure.MeasureError as error:
+        raise ModelError(f"the dark run gave no read through the pixel: {error}") from None
+
+
 # AREA
 
 def area_um2(netlist_text):
@@ -296,7 +320,8 @@ def parameters():
         conditions = list(dict.fromkeys([own, SEARCH, *RESIDUAL_CONDITIONS]))
         sets = {}
         for index, (temp, vdd) in enumerate(conditions):
-            sets[(temp, vdd)] = block_parameters(header, netlist, folder, members, temp, vdd, tag=f"{index:02d}")
+            found = block_parameters(header, netlist, folder, members, temp, vdd, tag=f"{index:02d}")
+            sets[(temp, vdd)] = dataclasses.replace(found, readout_mv=readout_term(header, netlist, folder, temp, vdd, f"{index:02d}"))
         sets[own] = dataclasses.replace(sets[own], noise_parts_uv=noise_parts(header, netlist, Path(folder) / "noise"))
         draws = {"pair_sigma_mv": mismatch.pelgrom_mv(members, "pair_inp", "pair_inn"),
                  "load_sigma_mv": mismatch.pelgrom_mv(members, "load_diode", "load_out")}
@@ -366,8 +391,8 @@ def coverage(p, offsets):
     return covered / len(offsets)
 
 
-def residuals(record, dies, read_noise_mv=0.0, reads=1, seed=SEED):
-    """{(temp, vdd): [residual of each die]} after the search at 27 C and 1.8 V."""
+def residuals(record, dies, read_noise_mv=0.0, reads=1, seed=SEED, pixel=False):
+    """{(temp, vdd): [residual of each die]} after the search at 27 C and 1.8 V, held or with pixel through the pixel."""
     search_p = record["sets"][SEARCH]
     generator = random.Random(seed + 1000)
     found = {condition: [] for condition in RESIDUAL_CONDITIONS}
@@ -375,7 +400,7 @@ def residuals(record, dies, read_noise_mv=0.0, reads=1, seed=SEED):
         code, _ = trimmed(search_p, search_p, pair, load, read_noise_mv, reads, generator.gauss if read_noise_mv else None)
         for condition in RESIDUAL_CONDITIONS:
             p = record["sets"][condition]
-            found[condition].append(offset_mv(p, pair, load) + trim_level_mv(p, code))
+            found[condition].append(offset_mv(p, pair, load) + trim_level_mv(p, code) + (readout_mv(p) if pixel else 0.0))
     return found
 
 
@@ -459,6 +484,7 @@ def document(found, results, table, enough, count, runs):
         "- trim level = signed code x step(T, VDD), with one step for positive codes and one for negative codes",
         "- residual = offset + trim level at (T, VDD), for the code that the product's search (rowmend.trim) finds on "
         "the model at 27 C and 1.8 V, each code read as the mean of a set number of reads with the tester's noise",
+        "- residual through the pixel = residual + readout(T, VDD), the dark read through the pixel less the held read",
         "- noise = the .noise parts at COL (amplify phase, reset phase on X, reset phase on COL) added as powers",
         "",
         "The parameters come from block runs at the same corner with mismatch switched off (MC_MM_SWITCH = 0). The "
@@ -466,7 +492,8 @@ def document(found, results, table, enough, count, runs):
         "input offset at code 0, the trim transfer over all 63 codes and the DAC unit current. The amplifier, its "
         "bias and the column load, COL held by the hold follower, are read in the dark at code 0 and again with the pair's thresholds "
         f"moved by +{mismatch.STEP * 500:g} and -{mismatch.STEP * 500:g} mV, which gives the systematic offset and k_off. The noise "
-        "bench's deck gives the noise parts. The model bench of the sign-off makes the same block runs for every die "
+        "bench's deck gives the noise parts, and the dark bench's deck the readout term at each condition. The model "
+        "bench of the sign-off makes the core and amplifier runs for every die "
         "and holds the model against that die's transistors (row model_offset).",
         "",
         "## Parameters",
@@ -526,6 +553,21 @@ def document(found, results, table, enough, count, runs):
                      f"{'yes' if worst <= STRETCH_MV else 'no'} |")
     lines += [
         "",
+        "The sensor reads through the pixel, not held, and the same measure on those reads adds each condition's "
+        "readout term (mV at COL, in brackets) to every die.",
+        "",
+        "| corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, result in results.items():
+        sets = found[corner]["sets"]
+        cells = " | ".join(f"{result['readout'][condition]['measure']:.3f} ({readout_mv(sets[condition]):+.3f})"
+                           for condition in RESIDUAL_CONDITIONS)
+        worst = result["worst_readout"][1]
+        lines.append(f"| {corner} | {cells} | {worst:.3f} | {'yes' if worst <= RESIDUAL_LIMIT_MV else 'no'} | "
+                     f"{'yes' if worst <= STRETCH_MV else 'no'} |")
+    lines += [
+        "",
         "## Tester read noise and averaging",
         "",
         "A tester's read carries 0.16 to 0.19 mV rms at COL. The search averages a set number of reads at each code "
@@ -573,9 +615,16 @@ def records(runs, doc, count):
         search_offsets = [offset_mv(record["sets"][SEARCH], pair, load) for pair, load in dies]
         trimmed_found = residuals(record, dies)
         condition, worst = worst_residual(trimmed_found)
+        try:
+            through = residuals(record, dies, pixel=True)
+        except ModelError as error:
+            print(f"Error: {corner}: {error}", file=sys.stderr)
+            return 1
         results[corner] = {"offset": spread(offsets), "coverage": coverage(record["sets"][SEARCH], search_offsets),
                            "residual": {key: spread(values) for key, values in trimmed_found.items()},
-                           "worst": (condition, worst), "dies": dies, "found": trimmed_found}
+                           "worst": (condition, worst), "dies": dies, "found": trimmed_found,
+                           "readout": {key: spread(values) for key, values in through.items()},
+                           "worst_readout": worst_residual(through)}
         print(f"{corner}: offset sigma {results[corner]['offset']['sigma']:.3f} mV, coverage {results[corner]['coverage']:.5f}, "
               f"worst residual {worst:.3f} mV at {condition[0]:g} C, {condition[1]:g} V")
 

@@ -172,6 +172,32 @@ def test_the_worst_residual_is_found_in_either_order():
         assert measure == pytest.approx(1.0 + 3 * 0.2)
 
 
+def test_the_read_through_the_pixel_adds_each_conditions_readout_term():
+    sets = {condition: parameters(temp=condition[0], vdd=condition[1], readout_mv=0.1 * index)
+            for index, condition in enumerate([model.SEARCH, *model.RESIDUAL_CONDITIONS])}
+    record = {"sets": sets}
+    dies = [(0.4, 0.1), (-0.7, 0.2)]
+    held = model.residuals(record, dies)
+    through = model.residuals(record, dies, pixel=True)
+    for index, condition in enumerate(model.RESIDUAL_CONDITIONS, 1):
+        assert through[condition] == pytest.approx([value + 0.1 * index for value in held[condition]])
+
+
+def test_a_read_through_the_pixel_without_its_term_fails():
+    sets = {condition: parameters() for condition in [model.SEARCH, *model.RESIDUAL_CONDITIONS]}
+    with pytest.raises(ModelError, match="no read through the pixel"):
+        model.residuals({"sets": sets}, [(0.0, 0.0)], pixel=True)
+
+
+def test_a_readout_term_reads_back_and_may_be_absent(tmp_path):
+    path = written(tmp_path, [parameters(readout_mv=-0.12).__dict__ | {"noise_parts_uv": []}, parameters(temp=70.0).__dict__ | {"noise_parts_uv": []}])
+    found = model.load_parameters(path)
+    assert found[(27.0, 1.8)].readout_mv == pytest.approx(-0.12)
+    assert found[(70.0, 1.8)].readout_mv is None
+    with pytest.raises(ModelError, match="readout_mv"):
+        model.load_parameters(written(tmp_path, [parameters().__dict__ | {"noise_parts_uv": [], "readout_mv": "high"}]))
+
+
 def test_coverage_counts_the_dies_the_range_can_reach():
     p = parameters(step_up_mv=0.5, step_down_mv=0.4)
     # reach 15.5 + 0.25 for negative offsets, 12.4 + 0.2 for positive ones
