@@ -7,9 +7,14 @@ to 16), and the flushed reset that answers case 13 was reviewed once more before
 specification and the changed plan only, with small ngspice probes of a pixel written from the plan's
 sizes (cases 17 to 21). The headroom window was later split anew between the tail, M2 and M4, and that
 change was reviewed three times before it was built, each time from the specification and the plan with
-runs on a scratch copy of the extracted core (cases 22 to 26). The table keeps every finding with its fix
-and the bench or test that covers it. Figures in the last column of cases 1 to 12 come from the schematic;
-those of cases 13 to 26 come from the schematic pixel and amplifier on the extracted core.
+runs on a scratch copy of the extracted core (cases 22 to 26). The finished column was reviewed again, and
+so were the plan's next steps (cases 27 to 36). The hold follower and the replica that answer cases 27 and
+32 were reviewed once before they were built, from the specification, the plan and the proposed change,
+with schematic probes that lumped the other 1023 columns (cases 37 to 39), and case 40 was found when the
+first search read was run on them. The table keeps every finding with its fix and the bench or test that
+covers it. Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 40
+come from the schematic pixel and amplifier on the extracted core, but for the probes of cases 37 to 39,
+which are schematic throughout.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +83,8 @@ those of cases 13 to 26 come from the schematic pixel and amplifier on the extra
    * - 12
      - A floating dark pixel read during the trim search drifts with leakage or stray light (1.7 mV at COL after 10 us at 1 pA), and the search trims it into every row of the column.
      - major
-     - A TEST switch holds COL at VREF, with SEL low, during every read of the search and in the offset, trim, residual and trimmed benches.
-     - leak bench, rows search_leak_shift and search_column_held, and the dark_test rig of the offset, trim, residual and trimmed benches
+     - COL is held with SEL low during every read of the search and in the offset, trim, residual and trimmed benches, first by a TEST switch to VREF and now by the hold follower (case 27).
+     - the dark_test rig of the offset, trim, residual and trimmed benches. The leak bench and its rows search_leak_shift and search_column_held were removed with the hold follower (case 31)
    * - 13
      - The soft reset ends in weak inversion, so its level creeps as UT ln(accumulated reset time) and depends on what the pixel held before. Nine 3 us frames at tt read 38 mV for a bright frame after dark frames, 140 mV and 161 mV for the same light later, and 8.7 to 13.6 mV for dark frames after a bright one.
      - blocker
@@ -150,3 +155,73 @@ those of cases 13 to 26 come from the schematic pixel and amplifier on the extra
      - minor
      - The pending row is removed, and the levels in the rows' descriptions, the bench comments, the README and the datasheet are updated.
      - signoff run signoff/core.toml
+   * - 27
+     - The trim and residual read in the dark-test mode, but a dark read through the pixel sat higher: 0.15 mV at COL at tt, 0.83 to 0.92 mV at tt, 70 C, 1.9 V, and 1.4 mV at ff_hot, so the readout's residual was about 2.7 mV at 70 C and 1.9 V.
+     - major
+     - One dark level. A hold follower in each column (a copy of MSF and MSEL, gate on VHOLD) holds COL in both flushes and in the search, VHOLD comes from a replica dark pixel, and the sample and the read come 0.8 us after their own resets.
+     - dark bench, rows hold_level, dark_readout and dark_readout_conditions; residual bench, rows residual_readout and residual_readout_stretch
+   * - 28
+     - VREFOUT follows VDD, so a 10 mV step of VDD between PHI1O falling and the read moves the read by 0.38 V/V at COL, and between the two resets by about 0.7 V/V through the high level of RST and RSTD.
+     - major
+     - Not built yet: a VRST pin for the row drivers, and OUT read against a level that does not move between the amplifier's reset and the read.
+     - none yet (signoff/pending)
+   * - 29
+     - An over-exposed pixel (about 5x full scale at ss_cold) pulls COL to 2 mV and kicks VBN by -3.65 mV, so the next reset ends 1.6 mV high at COL. With 10x the frames deck stopped with timestep too small, and the frames post rejected any frame past 1.05 of full scale.
+     - major
+     - The sinks take their own line VBNS with its own filter, and over-exposed frames run in a bench of their own.
+     - overexposure bench, the ghost rows at 5x and 20x at every corner
+   * - 30
+     - VREF was the OTA's reference and TEST's sink, so every flush dumped 2 pF x (COL - VREF) and the 4 uA sink into it, image-dependent, and the search drew 4 mA from it over 1000 columns.
+     - major
+     - The hold follower takes the flush and the search from VDD, so VREF carries only the OTA's gate and SX. The shared-reference bench is not built yet.
+     - powerup_vref (VREF's peak current); shared-reference bench not yet built (signoff/pending)
+   * - 31
+     - The lag row compared the dark frame after a full-scale frame with the trim read, so at ss_cold it printed 0.14% of full scale where the true lag was 0.24%. The leak rows read 0 because TEST held the node that leaks.
+     - minor
+     - Lag is judged against the dark frames before any light, and dark_readout judges the dark read against the trim read. The leak rows are removed, because no circuit change makes them fail: with SEL low the pixel cannot reach COL, and COL is held by the hold follower or, with the hold's select device tied off in a probe, pulled to 0 V by the sinks, so both rows read 0 either way (leak bench at tt on a scratch copy).
+     - frames bench, row lag; dark bench, row dark_readout
+   * - 32
+     - A flush to a fixed level cannot give one dark level, because the dark COL runs from 0.45 V (ss_cold) to 0.82 V (ff_hot), and the sample (0.7 us after its reset) and the read (1.0 us after its own) see different droop.
+     - blocker
+     - The flush holds COL at the replica's level, and the row is retimed so that both delays are 0.8 us: PHI1X falls at 1.3 us, the read's reset runs from 1.6 to 2.1 us and the next stage reads from 2.9 us.
+     - dark bench, rows hold_level and dark_readout at every corner
+   * - 33
+     - A clamp pin at VREF's level carries every column's sink during the flush (4 mA, 0.4 V across 100 ohm) and about 1.1 pC a full-scale column.
+     - major
+     - Each column flushes through its own hold follower from VDD, with only its gate on the shared line. The shared-reference bench is not built yet.
+     - none yet (signoff/pending)
+   * - 34
+     - A clamp that keeps the sink saturated has no window at ss_cold: full-scale COL is 0.206 V and the sink's saturation 0.068 V.
+     - major
+     - No clamp. The sinks' own bias line bounds the kick instead.
+     - overexposure bench, the ghost rows
+   * - 35
+     - The code found at x4 does not serve x1 and x2, because the residual and the step scale with the offset factor.
+     - major
+     - Not built yet: one extra mode, x8, with x1 and x2 dropped.
+     - none yet (signoff/pending)
+   * - 36
+     - Binary Cs units cannot hold the gain in every mode, and at x8 beta falls to 0.09, so the finite-gain term grows and the loop needs about 1.1 us.
+     - major
+     - Not built yet: a piece for each mode switched with GAIN, and x8's gain and settling rows.
+     - none yet (signoff/pending)
+   * - 37
+     - Review of the hold follower before it was built: VHOLD floats during every hold, and 1024 columns draw about 1.06 pC from it, so VHOLD falls 255 mV at tt and a held COL sits 124 mV below the dark level (probe with the other columns lumped). One column moves it by 1.1 mV.
+     - blocker
+     - Not built yet: a buffer for VHOLD at the sensor's edge, with its decap, that delivers the hold's charge within the 0.1 us flush. The one-column benches hold COL from the replica directly.
+     - none yet (signoff/pending, with the shared-reference bench)
+   * - 38
+     - The same review: the 1024 hold followers' gates also load the replica's own node, which then resets 21 to 25 mV low before any hold.
+     - major
+     - The buffer of case 37 takes the gates off the replica.
+     - none yet (signoff/pending, with the shared-reference bench)
+   * - 39
+     - The same review: with HOLD high for a whole search read, every replica reset under it dropped COL by about 0.14 V, and the read moved by 25 to 37 mV at COL between the sample and the read.
+     - blocker
+     - The search read keeps HOLD high from power-up and resets the replica once, before the sample.
+     - offset, trim and residual benches; dark bench, row dark_readout
+   * - 40
+     - The replica droops after its reset, as the pixel's photodiode does, through the reset devices' junctions (0.25 mV/us at tt, 0.66 mV/us at ff_hot), and a COL held through a search read followed it by 0.6 mV at ff_hot between the sample and the read.
+     - major
+     - XFER joins the replica to a hold capacitor on VHOLD after each reset until the hold has drawn its charge, and VHOLD then keeps that level. The search read's COL now moves 0.003 mV at tt and 0.004 mV at ff_hot between the sample and the read.
+     - dark bench, row dark_readout at every corner; doc/failures/replica-droop.md

@@ -554,7 +554,9 @@ def document(found, results, table, enough, count, runs):
     lines += [
         "",
         "The sensor reads through the pixel, not held, and the same measure on those reads adds each condition's "
-        "readout term (mV at COL, in brackets) to every die.",
+        "readout term (mV at COL, in brackets) to every die. The term is the die without mismatch's. On transistors it "
+        "also spreads from die to die, because the held level cannot follow each pixel's own reset level, and the "
+        "model does not draw that spread.",
         "",
         "| corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |",
         "|---|---|---|---|---|---|---|---|",

@@ -45,7 +45,7 @@ def test_known_tables():
     assert "lag" not in locked
 
     assert "signoff/block.toml" not in locked and f"`signoff run {CASE}/block.toml --out {CASE}/runs/block` (SIGNOFF PASS)" in own
-    assert row_line(own, "lag, a dark frame after a full-scale one, of full scale (%)").endswith(
+    assert row_line(own, "lag, a dark frame after a full-scale one against the dark frames before, of full scale (%)").endswith(
         "| at most 1 | 0.06 | 1.2 | 0.4 | missed, pending | extracted core with schematic cells | small |")
     assert "| 0.61 (die 2) | – | – |" in row_line(own, "largest trim step, each of 30 dies (mV)")
     assert row_line(own, "capacitance on COL (pF)").endswith("| met | schematic | small |")

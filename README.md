@@ -1,37 +1,51 @@
 # Rowmend
 
 Rowmend is a trimmed column readout macro for a SKY130 CMOS image sensor. One column holds a 3T pixel on a
-column line loaded by 1023 other rows, the column's current-source load, a gain-of-four switched-capacitor
-amplifier on a long-channel 5T OTA with a low-threshold input pair, and a 6-bit sign-magnitude current trim
-DAC in the OTA's load mirror. Its main figure is the column offset after production trim. It runs from 1.7
+column line loaded by 1023 other rows, the column's current-source load with a hold follower, a
+gain-of-four switched-capacitor amplifier on a long-channel 5T OTA with a low-threshold input pair, and a
+6-bit sign-magnitude current trim DAC in the OTA's load mirror. A replica dark pixel, one for the sensor,
+sets the hold follower's gate. Its main figure is the column offset after production trim. It runs from 1.7
 to 1.9 V over 0 to 70 C.
 
 ```
- RSTD RST          SEL                    VBN        PHI1X                      PHI1O
-  |    |            |                      |           |                          |
- [MRST]--PD--[MSF]--[MSEL]--COL--+--[sink 4 uA]   Cs   X|          Cf             |
-  lvt    |    lvt                |           +----||---+--[SX]--VREF              |
-     photodiode             1023 rows,       |         |                          |
-     (about 5 fF)           2 pF of wire   [TEST]      +--(-)                     |
-                                             |  VREF------(+) OTA --+-- OUT --[SO, pfet]--VREFOUT
-                                            VREF      TRIM[5:0]      |
-                                                      -> DAC in      C_next 0.5 pF
-                                                         the mirror
+ RSTD RST          SEL            HOLD  VHOLD<--[replica dark pixel]<-- RSTR RSTDR XFER
+  |    |            |               |     |
+ [MRST]--PD--[MSF]--[MSEL]--COL--+--[MSEL copy]--[MSF copy]--VDD
+  lvt    |    lvt                |
+     photodiode             1023 rows, 2 pF of wire, [sinks 4 uA on VBNS]
+     (about 5 fF)                |
+                                 |      PHI1X                      PHI1O
+                                 |  Cs    |   Cf                     |
+                                 +--||----X---||--+                  |
+                                          |       |                  |
+                                  VREF--[SX]      |                  |
+                                          +--(-)  |                  |
+                                  VREF------(+) OTA --+-- OUT --[SO, pfet]--VREFOUT
+                                            TRIM[5:0]  |
+                                            -> DAC     C_next 0.5 pF
  trim_ctrl.sv: clk rst_n shift_en shift_in -> code[5:0] = TRIM[5:0]
+ bias: IREF -> diode -> VBN (OTA tail, DAC) and VBNS (sinks), each with its own filter
 ```
 
 The readout is signal-first. With SEL high the exposed level of the pixel is on COL while X is held at
 VREF (0.635 V) and OUT at VREFOUT (VDD - 0.278 V). PHI1X falls and then PHI1O, so the signal level is stored on
 Cs. The pixel is then reset, COL rises by the signal dV, and OUT falls by 4 dV from VREFOUT. Every reset is
-flushed: RSTD, the reset device's drain, is low for 0.1 us while RST is high and TEST holds COL at VREF, then
-RSTD returns to VDD and the reset ends softly 0.4 us later, so the reset level does not depend on what the
-pixel held before. The OTA's offset reaches OUT multiplied by 1 + (Cs + Cp)/Cf', about 6.9, and the DAC
-removes it at production test. For the trim search the TEST switch holds COL at VREF with SEL low, so no
-pixel leakage is trimmed out. VREFOUT is referred to VDD, so OUT's dark level follows the mirror's diode node
-and the offset holds over the supply range. VREFOUT must never exceed VDD, because SO's source and M4's
-drains would then forward bias into the n-well. Fourteen fixed DAC units cancel the OTA's systematic offset,
-so the trim range serves mismatch. After a trim code is loaded the column needs 3 us before a dark read,
-because switching the DAC groups disturbs the bias for about that long.
+flushed: RSTD, the reset device's drain, is low for 0.1 us while RST is high and HOLD holds COL at the
+pixel's own dark level, then RSTD returns to VDD and the reset ends softly 0.4 us later, so the reset level
+does not depend on what the pixel held before. The hold follower is a copy of the pixel's follower and
+select device. Its gate line VHOLD is the reset level of the replica, 256 copies of the pixel's reset node
+reset with the pixel's own timing before every hold and passed to a hold capacitor, so a held COL sits at a
+dark pixel's level at every corner. The sample and the read each come 0.8 us after their own reset, so the
+photodiode's droop after a reset is the same in both. The OTA's offset reaches OUT multiplied by
+1 + (Cs + Cp)/Cf', about 6.9, and the DAC removes it at production test. For the trim search HOLD holds COL
+with SEL low, so no pixel leakage is trimmed out and the search reads the same dark level as a read
+through the pixel. VREFOUT is referred to VDD, so OUT's dark level follows the mirror's diode node and the
+offset holds over the supply range. VREFOUT must never exceed VDD, because SO's source and M4's drains
+would then forward bias into the n-well. Fourteen fixed DAC units cancel the OTA's systematic offset, so
+the trim range serves mismatch. After a trim code is loaded the column needs 3 us before a dark read,
+because switching the DAC groups disturbs the bias for about that long. The column sinks have a bias line
+of their own, so an over-exposed column that drops them into triode kicks neither the OTA's tail nor the
+DAC.
 
 The OTA and the trim DAC are drawn as one core by layout/core.py (43.2 by 215.5 um), checked in KLayout,
 Magic and netgen, and extracted. Every row below simulates that extracted core with the other cells as

@@ -2,7 +2,9 @@
 
 Rowmend reads one column of a SKY130 image sensor. A 3T pixel drives the column line (COL), a 4 uA
 sink loads it, and a switched-capacitor amplifier with a gain of four reads each row signal first, then
-reset. The amplifier is a long-channel 5T OTA with a low-threshold input pair. Its offset reaches OUT
+reset. A hold follower, a copy of the pixel's follower and select device, holds COL at the pixel's own
+dark level during every flush and the trim search. Its gate line VHOLD comes from a replica dark pixel,
+one for the sensor. The amplifier is a long-channel 5T OTA with a low-threshold input pair. Its offset reaches OUT
 multiplied by about 6.9, and a 6-bit sign-magnitude current DAC in the OTA's load mirror removes it at
 production test. The code is held in a small serial register, trim_ctrl. Every level below is referred
 to COL unless it names OUT.
@@ -17,15 +19,16 @@ operating point and its offset over the supply range.
 |---|---|---|---|
 | VDD | supply | 1.7 to 1.9 V | supply of the column |
 | VSS | supply | 0 V | ground and substrate |
-| VREF | reference input | 0.635 V | reset level of X and the OTA's non-inverting input, and COL's level while TEST is high |
+| VREF | reference input | 0.635 V | reset level of X and the OTA's non-inverting input, and nothing else |
 | VREFOUT | reference input | VDD - 0.278 V, never above VDD | reset and dark level of OUT |
-| IREF | bias input | 2 uA into the pin | reference current of the column's bias diode, which sets the sink, the OTA tail and the DAC units |
+| IREF | bias input | 2 uA into the pin | reference current of the column's bias diode, which sets the sink (through its own filtered line VBNS), the OTA tail and the DAC units (through VBN) |
+| VHOLD | reference input | the replica's reset level, about 1.18 V (ss_cold) to 1.48 V (ff_hot) | gate of the hold follower, from the replica dark pixel |
 | RST | control input | VSS or VDD | pixel reset gate |
 | RSTD | control input | VSS or VDD | pixel reset drain, low during the flush and at VDD otherwise |
 | SEL | control input | VSS or VDD | row select, high while the pixel drives COL |
 | PHI1X | control input | VSS or VDD | holds X at VREF while high |
 | PHI1O | control input | VSS or VDD | holds OUT at VREFOUT while high |
-| TEST | control input | VSS or VDD | holds COL at VREF while high, for the flush of every reset and for the trim search's dark reads |
+| HOLD | control input | VSS or VDD | holds COL at the dark level through the hold follower while high, for the flush of every reset and for the trim search's dark reads |
 | TRIM5 | static input | VSS or VDD | trim sign (code[5]), high raises OUT |
 | TRIM4 | static input | VSS or VDD | trim magnitude bit 4 (code[4]), 16 DAC units |
 | TRIM3 | static input | VSS or VDD | trim magnitude bit 3 (code[3]), 8 units |
@@ -46,6 +49,20 @@ The TRIM pins are driven by trim_ctrl (rtl/trim_ctrl.sv), one register a column:
 | shift_out | output | code[5], to chain the registers of several columns |
 | code[5:0] | output | to TRIM5 to TRIM0 |
 
+The replica dark pixel (cells/replica.spice) is placed once for the sensor and drives VHOLD:
+
+| pin | direction | function |
+|---|---|---|
+| VHOLD | output | the replica's reset level, kept on a 0.31 pF hold capacitor between transfers |
+| RSTR | input | reset gate of the replica's 256 pixel copies, timed as RST |
+| RSTDR | input | reset drain of the copies, timed as RSTD |
+| XFER | input | joins the copies to VHOLD while high: from RSTR falling to the end of the hold's flush, and through the whole first reset after power-up |
+| VDD, VSS | supply | as the column's |
+
+The replica drives the hold of the one column that the testbenches simulate. It cannot drive a thousand
+columns, whose holds draw about 1 pC from VHOLD in each flush (case 37 of doc/design_review.rst), so a full
+array needs a buffer for VHOLD at the sensor's edge, which is not built yet.
+
 ## Operating conditions
 
 | quantity | value |
@@ -57,6 +74,7 @@ The TRIM pins are driven by trim_ctrl (rtl/trim_ctrl.sv), one register a column:
 | IREF | 2 uA |
 | control edges | 2 ns, through a 1 kohm source, as in every testbench |
 | next stage | 0.5 pF on OUT, reading it from 2.9 to 3 us of the row |
+| VHOLD | from the replica, refreshed before every hold |
 | row time | 3 us |
 | trim load | 100 ns clock period, six bits MSB first, then 3 us before the first dark read |
 | trim search | at 27 C and 1.8 V, 4 reads averaged at each code, for a tester with about 0.18 mV rms at COL |
@@ -66,8 +84,7 @@ devices into their n-well. Both references must therefore ramp with the supply a
 supply-ramp testbench bounds the current drawn from each reference meanwhile (results below).
 
 Switching the DAC groups kicks the bias line VBN by about 18 mV, and VBN recovers through the bias
-filter with a time constant of about 0.8 us. A dark read must therefore wait 3 us after every change of
-code.
+filter. A dark read must therefore wait 3 us after every change of code.
 
 ### One row
 
@@ -75,25 +92,33 @@ Times are from the start of the row's slot. SEL is high for the whole row.
 
 | time (us) | event |
 |---|---|
-| 0 | flush: RST high, RSTD low and TEST high, so PD is pulled to VSS and COL is held at VREF. PHI1X and PHI1O are high |
-| 0.1 | RSTD returns to VDD and TEST falls, and the soft reset starts |
+| -0.6 | the replica's reset: RSTR high, RSTDR low for 0.1 us, then high for 0.4 us |
+| -0.1 | RSTR falls and XFER rises |
+| 0 | flush: RST high, RSTD low and HOLD high, so PD is pulled to VSS and COL is held at the dark level. PHI1X and PHI1O are high |
+| 0.1 | RSTD returns to VDD, HOLD and XFER fall, and the soft reset starts |
 | 0.5 | RST falls and the exposure starts |
-| 1.2 | PHI1X falls |
-| 1.3 | PHI1O falls, so COL's exposed level is stored on Cs |
-| 1.4 | the read's flushed reset, with the same timing as at 0 |
-| 1.9 | RST falls, COL is back at its reset level and OUT moves to VREFOUT - 4 dV |
-| 2.9 to 3 | the next stage reads OUT |
+| 1.0 | the replica's reset for the read's hold |
+| 1.3 | PHI1X falls, 0.8 us after RST fell |
+| 1.4 | PHI1O falls, so COL's exposed level is stored on Cs |
+| 1.6 | the read's flushed reset, with the same timing as at 0 |
+| 2.1 | RST falls, COL is back at its reset level and OUT moves to VREFOUT - 4 dV |
+| 2.4 | the replica's reset for the next row's exposure |
+| 2.9 to 3 | the next stage reads OUT, 0.8 us after RST fell |
 | 3 | PHI1X and PHI1O rise for the next row |
 
-The amplifier holds a row only from the fall of PHI1X to the end of the read (1.8 us), so other rows can
+The amplifier holds a row only from the fall of PHI1X to the end of the read (1.7 us), so other rows can
 expose while it serves this one. Both resets of a row must use exactly this timing, because the exposure
-and the read must start from the same reset level. OUT leaves its range while COL is held during the
-read's flush, and its recovery is counted in the settling time, which runs from 1.4 us.
+and the read must start from the same reset level, and the sample and the read must come equally late
+after their resets, because the photodiode droops after a reset by 0.25 mV/us at tt and 0.66 mV/us at
+ff_hot. OUT leaves its range while COL is held during the read's flush, and its recovery is counted in the
+settling time, which runs from 1.6 us.
 
 ## Production trim
 
-The column is trimmed once at 27 C and 1.8 V with TEST high and SEL low. COL is then held at VREF, so no
-pixel leakage is trimmed out, and a dark read gives OUT - VREFOUT, four times the column offset. Every
+The column is trimmed once at 27 C and 1.8 V with HOLD high and SEL low. COL is then held at the pixel's
+dark level, so no pixel leakage is trimmed out, and a dark read gives OUT - VREFOUT, four times the column
+offset. HOLD stays high for the whole search, and the replica is reset once with XFER high before the
+first read and not under a read. Every
 code is loaded through trim_ctrl and read 3 us later. The search (rowmend.trim) runs as follows:
 
 1. Read at code 0. A negative read sets the sign bit (TRIM5), so that the DAC raises OUT.
@@ -197,8 +222,9 @@ schematics, and leave out spacing and routing.
 | Cs and Cf, MIM, four 9.85 um squares and a 6.4 um square, and one 9.85 um square | estimate, plates | 526 |
 | bias decoupling capacitor, MIM, 32 by 32 um | estimate, plate | 1024 |
 | column sinks and bias diode, three nfets of W/L 16/4 | estimate, gates | 192 |
-| bias filter resistor, high-resistance poly, 0.35 by 108 um | estimate, body | 38 |
-| switches SX, SO, TEST and SO's inverter | estimate | under 10 |
+| bias filter resistors, high-resistance poly, two of 0.35 by 108 um | estimate, body | 76 |
+| sinks' decoupling capacitor, MIM, 32 by 32 um | estimate, plate | 1024 |
+| switches SX, SO and SO's inverter, the hold follower and its select device | estimate | under 10 |
 
 The pixel belongs to the array and is not counted. Its schematic has a 2.3 um square photodiode and
 three small nfets. The column line's 1.6 pF of wire and the 1023 other rows' select devices are the

@@ -7,20 +7,21 @@ rowmend/model.py gives a die's offset before trim, its residual after the produc
 - offset = k_off (dVth_pair + (gm3/gm1) dVth_load) + systematic, with dVth_pair = dVth(M2) - dVth(M1) and dVth_load = dVth(M4) - dVth(M3), each role's fingers averaged by area
 - trim level = signed code x step(T, VDD), with one step for positive codes and one for negative codes
 - residual = offset + trim level at (T, VDD), for the code that the product's search (rowmend.trim) finds on the model at 27 C and 1.8 V, each code read as the mean of a set number of reads with the tester's noise
+- residual through the pixel = residual + readout(T, VDD), the dark read through the pixel less the held read
 - noise = the .noise parts at COL (amplify phase, reset phase on X, reset phase on COL) added as powers
 
-The parameters come from block runs at the same corner with mismatch switched off (MC_MM_SWITCH = 0). The core alone, INN servoed to hold OUT at the dark level, gives gm1, gm3, the open-loop gain, the core's own input offset at code 0, the trim transfer over all 63 codes and the DAC unit current. The amplifier and its bias alone, COL held at VREF by TEST, are read in the dark at code 0 and again with the pair's thresholds moved by +0.5 and -0.5 mV, which gives the systematic offset and k_off. The noise bench's deck gives the noise parts. The model bench of the sign-off makes the same block runs for every die and holds the model against that die's transistors (row model_offset).
+The parameters come from block runs at the same corner with mismatch switched off (MC_MM_SWITCH = 0). The core alone, INN servoed to hold OUT at the dark level, gives gm1, gm3, the open-loop gain, the core's own input offset at code 0, the trim transfer over all 63 codes and the DAC unit current. The amplifier, its bias and the column load, COL held by the hold follower, are read in the dark at code 0 and again with the pair's thresholds moved by +0.5 and -0.5 mV, which gives the systematic offset and k_off. The noise bench's deck gives the noise parts, and the dark bench's deck the readout term at each condition. The model bench of the sign-off makes the core and amplifier runs for every die and holds the model against that die's transistors (row model_offset).
 
 ## Parameters
 
 | corner | T, VDD | gm1 (uS) | gm3/gm1 | A (dB) | core offset (mV at INN) | k_off | systematic (mV) | switch share (mV) | step up / down (mV) | unit (nA) | noise (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 C, 1.8 V | 94.8 | 0.956 | 42.6 | -0.771 | 1.7073 | -1.020 | 0.296 | 0.477 / 0.494 | 28.4 | 204 |
-| ss_cold | 0 C, 1.7 V | 97.8 | 0.968 | 42.7 | -1.738 | 1.7326 | -2.823 | 0.188 | 0.415 / 0.432 | 26.2 | 190 |
-| ss_hot | 70 C, 1.7 V | 87.4 | 0.929 | 42.2 | -0.678 | 1.6997 | -0.926 | 0.227 | 0.446 / 0.460 | 24.9 | 252 |
-| ff_hot | 70 C, 1.9 V | 89.1 | 0.937 | 42.2 | 0.466 | 1.7045 | 1.214 | 0.420 | 0.561 / 0.578 | 31.0 | 273 |
+| tt | 27 C, 1.8 V | 94.8 | 0.956 | 42.6 | -0.771 | 1.7105 | -1.016 | 0.304 | 0.477 / 0.495 | 28.4 | 218 |
+| ss_cold | 0 C, 1.7 V | 97.8 | 0.968 | 42.7 | -1.738 | 1.7364 | -2.822 | 0.196 | 0.416 / 0.433 | 26.2 | 204 |
+| ss_hot | 70 C, 1.7 V | 87.4 | 0.929 | 42.2 | -0.678 | 1.7033 | -0.920 | 0.235 | 0.447 / 0.461 | 24.9 | 264 |
+| ff_hot | 70 C, 1.9 V | 89.1 | 0.937 | 42.2 | 0.466 | 1.7070 | 1.223 | 0.428 | 0.562 / 0.579 | 31.0 | 286 |
 
-The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest, mostly the charge that SX leaves on X. The noise parts at tt are amplify 133 uV, reset 110 uV, column 108 uV.
+The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest, mostly the charge that SX leaves on X. The noise parts at tt are amplify 142 uV, reset 110 uV, column 123 uV.
 
 ## Offset and trim coverage
 
@@ -28,10 +29,10 @@ Each corner draws 10000 dies with a fixed seed. dVth_pair and dVth_load are draw
 
 | corner | offset mean (mV) | offset sigma (mV) | \|mean\| + 3 sigma (mV) | largest (mV) | trim reach (mV) | coverage |
 |---|---|---|---|---|---|---|
-| tt | -1.032 | 1.503 | 5.540 | 6.88 | 14.8 / 15.3 | 100.00% |
-| ss_cold | -2.835 | 1.529 | 7.421 | 8.79 | 13.2 / 13.7 | 100.00% |
-| ss_hot | -0.938 | 1.488 | 5.401 | 6.71 | 13.2 / 13.7 | 100.00% |
-| ff_hot | 1.203 | 1.494 | 5.686 | 8.01 | 16.6 / 17.2 | 100.00% |
+| tt | -1.027 | 1.505 | 5.544 | 6.89 | 14.8 / 15.3 | 100.00% |
+| ss_cold | -2.834 | 1.532 | 7.430 | 8.81 | 13.2 / 13.7 | 100.00% |
+| ss_hot | -0.931 | 1.491 | 5.404 | 6.72 | 13.2 / 13.7 | 100.00% |
+| ff_hot | 1.211 | 1.497 | 5.701 | 8.03 | 16.7 / 17.2 | 100.00% |
 
 Note that the 30-die sample of the sign-off drew a larger pair part than these coefficients predict (doc/mismatch.md), so the model's sigma is the lower of the two.
 
@@ -41,10 +42,19 @@ The search runs at 27 C and 1.8 V of each corner's process, and the residual is 
 
 | corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 1.439 | 1.081 | 1.528 | 1.806 | 1.806 | yes | no |
-| ss_cold | 1.397 | 1.041 | 1.513 | 1.783 | 1.783 | yes | no |
-| ss_hot | 1.397 | 1.041 | 1.513 | 1.783 | 1.783 | yes | no |
-| ff_hot | 1.473 | 1.114 | 1.539 | 1.826 | 1.826 | yes | no |
+| tt | 1.443 | 1.083 | 1.530 | 1.811 | 1.811 | yes | no |
+| ss_cold | 1.403 | 1.044 | 1.513 | 1.786 | 1.786 | yes | no |
+| ss_hot | 1.403 | 1.044 | 1.513 | 1.786 | 1.786 | yes | no |
+| ff_hot | 1.475 | 1.115 | 1.542 | 1.832 | 1.832 | yes | no |
+
+The sensor reads through the pixel, not held, and the same measure on those reads adds each condition's readout term (mV at COL, in brackets) to every die. The term is the die without mismatch's. On transistors it also spreads from die to die, because the held level cannot follow each pixel's own reset level, and the model does not draw that spread.
+
+| corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 1.364 (+0.078) | 0.998 (+0.084) | 1.625 (+0.095) | 1.922 (+0.111) | 1.922 | yes | no |
+| ss_cold | 1.343 (+0.060) | 0.957 (+0.086) | 1.587 (+0.074) | 1.881 (+0.095) | 1.881 | yes | no |
+| ss_hot | 1.343 (+0.060) | 0.957 (+0.086) | 1.587 (+0.074) | 1.881 (+0.095) | 1.881 | yes | no |
+| ff_hot | 1.387 (+0.088) | 1.021 (+0.093) | 1.649 (+0.106) | 1.948 (+0.116) | 1.948 | yes | no |
 
 ## Tester read noise and averaging
 
@@ -52,14 +62,14 @@ A tester's read carries 0.16 to 0.19 mV rms at COL. The search averages a set nu
 
 | read noise (mV rms) | 1 a code | 2 a code | 4 a code | 8 a code |
 |---|---|---|---|---|
-| 0 | 1.806 | 1.806 | 1.806 | 1.806 |
-| 0.06 | 1.826 | 1.815 | 1.812 | 1.809 |
-| 0.12 | 1.871 | 1.844 | 1.823 | 1.815 |
-| 0.18 | 1.943 | 1.880 | 1.847 | 1.827 |
-| 0.24 | 2.037 | 1.928 | 1.877 | 1.842 |
-| 0.3 | 2.143 | 1.992 | 1.911 | 1.859 |
+| 0 | 1.811 | 1.811 | 1.811 | 1.811 |
+| 0.06 | 1.836 | 1.819 | 1.818 | 1.814 |
+| 0.12 | 1.875 | 1.850 | 1.827 | 1.821 |
+| 0.18 | 1.940 | 1.885 | 1.849 | 1.832 |
+| 0.24 | 2.035 | 1.935 | 1.881 | 1.846 |
+| 0.3 | 2.138 | 1.997 | 1.913 | 1.867 |
 
-At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (1.943 mV). The datasheet gives the tester 4 reads a code, which holds it at 1.847 mV, 0.041 mV above noiseless reads, to keep margin for a noisier tester.
+At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (1.940 mV). The datasheet gives the tester 4 reads a code, which holds it at 1.849 mV, 0.038 mV above noiseless reads, to keep margin for a noisier tester.
 
 ![Offset before trim and its parts](model_offset.png)
 
@@ -72,8 +82,8 @@ Gate and capacitor plate area from the sizes, for one column. The 1023 other row
 | cell | area (um2) |
 |---|---|
 | pixel | 1 |
-| colload | 128 |
-| bias | 1088 |
+| colload | 129 |
+| bias | 2112 |
 | core | 3363 |
-| scnet | 527 |
-| total | 5107 |
+| scnet | 526 |
+| total | 6132 |
