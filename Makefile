@@ -62,6 +62,13 @@ model-records: rtl
 	done
 	$(PYTHON) -m rowmend.model records --runs $(MODEL_RUNS) --doc doc
 
+# RESIDUAL DRIFT
+# The die without mismatch's trimmed dark level split by its sources at tt (doc/residual-drift.md). Never in CI.
+.PHONY: drift
+drift: rtl layout
+	signoff sim signoff/rowmend.toml drift --corner tt --samples 0 --out $(BUILD)/drift -j 1
+	$(PYTHON) -m rowmend.drift table --run $(BUILD)/drift/spec/drift/tt/drift.json
+
 # CORNERS
 # Once before the corners count as closed, never in CI. corners-doc reads both run folders.
 CORNERS_RUNS ?= $(BUILD)/corners

@@ -3,7 +3,7 @@ core operating point, open-loop gain, input capacitance and trim transfer
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(vdd) v(xcore.tail) v(xcore.diode) i(vdd_core) i(vprobe_inn)
+save v(inp) v(inn) v(out) v(vdd) v(xcore.tail) v(diode) i(vdd_core) i(vprobe_inn)
 save @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm]
 save @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
 save @m.xcore.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm2b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -38,7 +38,7 @@ foreach side top bottom
   let gm3_gm1 = gm3/gm1
   let vgs1 = v(inp) - v(xcore.tail)
   let v_tail = v(xcore.tail)
-  let v_diode = v(xcore.diode)
+  let v_diode = v(diode)
   let v_out = v(out)
   let vsd4 = v(vdd) - v(out)
   let vds2 = v(out) - v(xcore.tail)

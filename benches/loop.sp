@@ -9,7 +9,7 @@ Rowmend loop: loop gain of the amplify phase at OUT by Tian's method, at the dar
 .csparam supply={vdd}
 
 * CORE
-xcore vref x out_core vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss core
+xcore vref x out_core diode vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss core
 
 * TIAN PROBE
 * The loop is broken where the core drives OUT, with the core on the driving side and scnet and C_next loaded.

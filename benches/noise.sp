@@ -8,7 +8,7 @@ Rowmend noise: noise at COL of a dark readout, an estimate from .noise
 .param code=0 light=0
 
 * CORE
-xcore vref x out vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss core
+xcore vref x out diode vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss core
 
 * FEEDBACK FACTOR PROBE
 * A current into OUT moves X by Cf'/(Cs + Cf' + Cp) of OUT, so v(out)/v(x) is the gain from a level sampled on X to OUT.

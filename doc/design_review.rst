@@ -11,10 +11,11 @@ runs on a scratch copy of the extracted core (cases 22 to 26). The finished colu
 so were the plan's next steps (cases 27 to 36). The hold follower and the replica that answer cases 27 and
 32 were reviewed once before they were built, from the specification, the plan and the proposed change,
 with schematic probes that lumped the other 1023 columns (cases 37 to 39), and case 40 was found when the
-first search read was run on them. The table keeps every finding with its fix and the bench or test that
-covers it. Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 40
-come from the schematic pixel and amplifier on the extracted core, but for the probes of cases 37 to 39,
-which are schematic throughout.
+first search read was run on them. The offset cancellation that replaced the fixed DAC units was reviewed
+once before it was built, with probes on the scratch cells of its attempt (cases 41 to 44). The table keeps every finding with its fix and the bench or test that
+covers it. Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 44
+come from the schematic pixel and amplifier on the extracted core, but for the probes of cases 37 to 39 and
+41 to 44, which are schematic throughout.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +226,23 @@ which are schematic throughout.
      - major
      - XFER joins the replica to a hold capacitor on VHOLD after each reset until the hold has drawn its charge, and VHOLD then keeps that level. The search read's COL now moves 0.003 mV at tt and 0.004 mV at ff_hot between the sample and the read.
      - dark bench, row dark_readout at every corner; doc/failures/replica-droop.md
+   * - 41
+     - Review of the offset cancellation by CC before it was built: CC's charge reaches OUT as CC dV / Cf', while the OTA's input offset reaches it multiplied by (Cs + Cf' + Cp) / Cf', so the two cancel at one Cs only. At x8 the x4 code would leave about -2.1 mV at COL (probe with Cs at nine units).
+     - major
+     - Not built yet: the x8 mode must switch a second piece of CC (about 5.5 fF) with GAIN, so that CC follows Cs + Cf' + Cp.
+     - none yet (signoff/pending, with the gain mode)
+   * - 42
+     - The same review: the diode node follows VDD at 1 V/V, and CC couples it into X while Q sits on it, so a VDD step between PHI1O falling and the read moves the read by -0.008 V/V at COL (+0.0015 V/V before).
+     - minor
+     - Not built yet: Q may be joined to the diode node for about 0.2 us after PHI1O falls and then left floating, or the 0.01 V/V is budgeted in the supply rows.
+     - none yet (signoff/pending, with the supply rows)
+   * - 43
+     - The same review: X now moves by 4.7 mV when Q switches and pushes about 4 fC through Cs onto COL, which the hold follower recovers slowly, so OUT still moves by 84 uV between 0.8 and 1.5 us after PHI1O (21 uV at COL between the search read and a read through the pixel).
+     - minor
+     - Accepted inside dark_readout's 0.2 mV.
+     - dark bench, row dark_readout at every corner
+   * - 44
+     - The same review: the attempt's figures came from scratch cells that removed the fixed units, which LVS against a layout that keeps them would refuse, and from a sink filter since changed.
+     - minor
+     - The fixed units stay in the schematic and the layout with their drains on VSS, and the split was run again on the cells as built.
+     - core's LVS (signoff/core.toml); `make drift` (doc/residual-drift.md)

@@ -336,7 +336,7 @@ def draw_dac(library):
         for row in range(ROWS - 1):
             y = row * UNIT_PITCH + 0.5
             net = groups[(row - 1, column - 1)] if row > 0 else "VSS"
-            net = "diode" if net == "fixed" else net
+            net = "VSS" if net == "fixed" else net  # spare sites, drains on VSS
             box(cell, LI, right - 0.085, y - 0.46, right + 0.085, y + 0.46)
             mcon(cell, right, y)
             bus = channel[BUS_NETS.index(net)]
@@ -549,6 +549,7 @@ def draw_core():
     vline(top, MET2, X_OUT, level["OUT"] - 0.16, mirror_top + 0.16)
     vline(top, MET2, X_VDD, p_bottom, a_top)
     label(top, MET2, "OUT", X_OUT, 140.0)
+    label(top, MET2, "DIODE", X_DIODE, 135.0)
     label(top, MET2, "VDD", X_VDD, 200.0)
     label(top, MET2, "VSS", X_VSS, 50.0)
     return library

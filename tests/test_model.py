@@ -154,7 +154,9 @@ def test_area_counts_one_column_and_leaves_out_the_other_rows():
     assert areas["pixel"] == pytest.approx(2 * 0.5 + 0.42 * 0.15)
     assert areas["colload"] == pytest.approx(64)
     assert areas["core"] == pytest.approx(64 + 2 * 24 + 2 * 200)
-    assert 5 * 9.85 ** 2 + 6.4 ** 2 < areas["scnet"] < 5 * 9.85 ** 2 + 6.4 ** 2 + 2
+    # the capacitors' plates, CC's included, and under 2 um2 of switch gates beside SO's 0.6
+    plates = 5 * 9.85 ** 2 + 6.4 ** 2 + 1.87 ** 2
+    assert plates + 0.6 < areas["scnet"] < plates + 0.6 + 2
 
 
 def test_area_needs_every_cell():

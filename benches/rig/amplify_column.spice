@@ -5,7 +5,7 @@
 xpixel col rst rstd sel pd vdd vss pixel
 xload col vbns hold vhold vdd vss colload
 xbias iref vbn vbns vss bias
-xnet col x out vref vrefout phi1x phi1o vdd vss scnet
+xnet col x out diode vref vrefout phi1x phi1o vdd vss scnet
 .include ../../cells/scamp.spice
 
 * OPERATING POINT TIES

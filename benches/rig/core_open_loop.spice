@@ -45,7 +45,7 @@ rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
 * DEVICE UNDER TEST
-xcore inp inn out vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd_core 0 core
+xcore inp inn out diode vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd_core 0 core
 
 * CAPACITANCE PROBE
 * a second core whose pins copy the first one's operating point, with AC drive only on its own pins
@@ -54,4 +54,4 @@ eprobe_inn probe_inn_drive 0 inn 0 1
 vprobe_inn probe_inn_drive probe_inn dc 0 ac 0
 eprobe_out probe_out_drive 0 out 0 1
 vprobe_out probe_out_drive probe_out dc 0 ac 0
-xprobe probe_inp probe_inn probe_out vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd_probe 0 core
+xprobe probe_inp probe_inn probe_out probe_diode vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd_probe 0 core

@@ -41,8 +41,10 @@ photodiode's droop after a reset is the same in both. The OTA's offset reaches O
 with SEL low, so no pixel leakage is trimmed out and the search reads the same dark level as a read
 through the pixel. VREFOUT is referred to VDD, so OUT's dark level follows the mirror's diode node and the
 offset holds over the supply range. VREFOUT must never exceed VDD, because SO's source and M4's drains
-would then forward bias into the n-well. Fourteen fixed DAC units cancel the OTA's systematic offset, so
-the trim range serves mismatch. After a trim code is loaded the column needs 3 us before a dark read,
+would then forward bias into the n-well. The OTA's systematic offset comes from the pair's and mirror's
+drain-voltage asymmetry between OUT's dark level and the mirror's diode node. A small capacitor CC on X
+takes a charge of CC (VREFOUT - DIODE) when PHI1O falls, which cancels that offset and follows it over
+temperature and supply, so the trim range serves mismatch and the trimmed level holds from 0 to 70 C. After a trim code is loaded the column needs 3 us before a dark read,
 because switching the DAC groups disturbs the bias for about that long. The column sinks have a bias line
 of their own, so an over-exposed column that drops them into triode kicks neither the OTA's tail nor the
 DAC.

@@ -11,7 +11,9 @@ to COL unless it names OUT.
 
 OUT rests at VREFOUT in the dark and falls by four times the pixel's signal, so a full-scale read is
 0.25 V at COL and 1 V at OUT. VREFOUT follows the supply at VDD - 0.278 V, which keeps the OTA's dark
-operating point and its offset over the supply range.
+operating point and its offset over the supply range. The OTA's systematic offset, from the drain-voltage
+asymmetry between OUT and the mirror's diode node, is cancelled by a charge that a small capacitor on X
+takes from the diode node when PHI1O falls, so it is cancelled at every temperature and supply.
 
 ## Pins
 
@@ -224,7 +226,8 @@ schematics, and leave out spacing and routing.
 | column sinks and bias diode, three nfets of W/L 16/4 | estimate, gates | 192 |
 | bias filter resistors, high-resistance poly, two of 0.35 by 108 um | estimate, body | 76 |
 | sinks' decoupling capacitor, MIM, 32 by 32 um | estimate, plate | 1024 |
-| switches SX, SO and SO's inverter, the hold follower and its select device | estimate | under 10 |
+| switches SX, SO and SO's inverter, CC's two switches, the hold follower and its select device | estimate | under 10 |
+| CC, MIM, a 1.87 um square | estimate, plate | 4 |
 
 The pixel belongs to the array and is not counted. Its schematic has a 2.3 um square photodiode and
 three small nfets. The column line's 1.6 pF of wire and the 1023 other rows' select devices are the
