@@ -11,66 +11,66 @@ Every die is read in the dark at code 0 with COL held at VREF, and its offset is
 
 M1 is gated by INP and drains onto the diode node, M2 is gated by INN and drains onto OUT, M3 is the mirror's diode and M4 its output device. The devices are found by their nets, whichever diffusion an extraction names first, and the fingers of each role are averaged by area. A positive shift raises the threshold of an nfet and lowers the magnitude of a pfet's, so a positive shift of M2 or of M4 raises OUT. The ratio gm3/gm1 is read for each die at the end of its readout.
 
-The offset factor k_off is 1.7079. It is measured on the nominal die at tt, which is read twice more with M2's threshold raised by 0.5 mV and M1's lowered by as much, then the other way round. The change in offset over the change in dVth(M2) - dVth(M1) includes Cp, Cf' and the OTA's finite gain. The same measurement on each die gives 1.7021 to 1.7129.
+The offset factor k_off is 1.6388. It is measured on the nominal die at tt, which is read twice more with M2's threshold raised by 0.5 mV and M1's lowered by as much, then the other way round. The change in offset over the change in dVth(M2) - dVth(M1) includes Cp, Cf' and the OTA's finite gain. The same measurement on each die gives 1.6369 to 1.6413.
 
 ## Results
 
 | quantity | dies | Pelgrom |
 |---|---|---|
-| offset mean at COL | -0.928 mV | |
-| offset sigma at COL | 2.045 mV | 1.505 mV |
-| pair part sigma | 1.986 mV | 1.345 mV |
-| load part sigma | 0.609 mV | 0.676 mV |
-| remainder sigma | 0.040 mV | |
-| remainder range | -0.180 to 0.017 mV | |
-| gm3/gm1, mean | 0.956 | |
-| correlation of the parts | -0.06 | 0 |
+| offset mean at COL | -0.010 mV | |
+| offset sigma at COL | 1.387 mV | 1.429 mV |
+| pair part sigma | 1.218 mV | 1.291 mV |
+| load part sigma | 0.534 mV | 0.615 mV |
+| remainder sigma | 0.023 mV | |
+| remainder range | -0.040 to 0.057 mV | |
+| gm3/gm1, mean | 0.906 | |
+| correlation of the parts | 0.11 | 0 |
 
 Pelgrom's sigma takes 5.456 mV um for nfet_01v8_lvt and 5.856 mV um for pfet_01v8 (the kit's sw_mm_vth0 parameters) over the square root of one side's gate area (96 um2 for the pair, 400 um2 for the mirror), times the square root of 2, then through the mean gm3/gm1 and k_off. A sigma from 30 dies is itself uncertain by about 13%.
 
-The parts must sum to the offset less its mean. The remainder's sigma may be at most 10% of the offset sigma, and it is 2.0%. It holds what the parts leave out, the draws of the other devices and the nonlinearity of the readout. Its mean is the mean of the two parts over these dies, with the sign reversed. Against the nominal die (-1.018 mV) in place of the mean, the remainder averages -0.003 mV.
+The parts must sum to the offset less its mean. The remainder's sigma may be at most 10% of the offset sigma, and it is 1.7%. It holds what the parts leave out, the draws of the other devices and the nonlinearity of the readout. Its mean is the mean of the two parts over these dies, with the sign reversed. Against the nominal die (0.016 mV) in place of the mean, the remainder averages -0.008 mV.
 
 ![Offset against its parts, and the sigmas of the parts](mismatch.png)
 
 ## Conclusions
 
-- The offset sigma at COL is 2.04 mV over the dies, above the budget of 1.4 mV and within the limit of 3 mV.
-- Pelgrom's law gives 1.51 mV for these sizes, above the budget. The dies read 36% higher, and their two parts came out correlated by -0.06 although the draws are independent.
-- The input pair (M1, M2) dominates with 1.99 mV against 0.61 mV for the load mirror (M3, M4).
+- The offset sigma at COL is 1.39 mV over the dies, within the budget of 1.4 mV and within the limit of 3 mV.
+- Pelgrom's law gives 1.43 mV for these sizes, above the budget. The dies read 3% lower, and their two parts came out correlated by 0.11 although the draws are independent.
+- The input pair (M1, M2) dominates with 1.22 mV against 0.53 mV for the load mirror (M3, M4).
 - Its part would halve with 384 um2 of gate a side, four times today's 96 um2.
-- The nominal die reads -1.02 mV. This systematic offset is not part of the sigma and is left to the trim.
+- The nominal die reads 0.02 mV. This systematic offset is not part of the sigma and is left to the trim.
 
 ## Dies
 
 | die | offset - mean (mV) | pair part (mV) | load part (mV) | remainder (mV) |
 |---|---|---|---|---|
-| 1 | 0.812 | 1.674 | -0.803 | -0.059 |
-| 2 | -0.998 | -0.708 | -0.137 | -0.153 |
-| 3 | 0.208 | -0.444 | 0.758 | -0.106 |
-| 4 | 0.308 | 0.648 | -0.286 | -0.054 |
-| 5 | 0.488 | 0.564 | -0.003 | -0.074 |
-| 6 | 1.581 | 1.030 | 0.651 | -0.100 |
-| 7 | -2.215 | -1.556 | -0.555 | -0.104 |
-| 8 | 0.412 | 0.409 | 0.091 | -0.088 |
-| 9 | -0.582 | -0.997 | 0.501 | -0.086 |
-| 10 | 0.872 | 0.986 | 0.025 | -0.139 |
-| 11 | -2.467 | -2.575 | 0.254 | -0.146 |
-| 12 | 0.793 | 0.245 | 0.728 | -0.180 |
-| 13 | -2.962 | -2.739 | -0.112 | -0.111 |
-| 14 | 0.421 | 1.362 | -0.869 | -0.072 |
-| 15 | 1.139 | 1.817 | -0.553 | -0.125 |
-| 16 | -4.346 | -4.276 | -0.020 | -0.049 |
-| 17 | 3.411 | 3.636 | -0.100 | -0.125 |
-| 18 | 0.116 | 0.466 | -0.199 | -0.150 |
-| 19 | -2.510 | -2.157 | -0.255 | -0.098 |
-| 20 | -1.982 | -0.189 | -1.685 | -0.109 |
-| 21 | -0.847 | -0.032 | -0.832 | 0.017 |
-| 22 | 3.506 | 3.791 | -0.233 | -0.053 |
-| 23 | -2.282 | -0.824 | -1.359 | -0.099 |
-| 24 | 3.671 | 3.352 | 0.375 | -0.056 |
-| 25 | 0.370 | 1.341 | -0.868 | -0.103 |
-| 26 | 0.051 | -0.102 | 0.222 | -0.070 |
-| 27 | -0.231 | -0.689 | 0.519 | -0.062 |
-| 28 | -1.281 | -1.866 | 0.662 | -0.076 |
-| 29 | 4.393 | 4.233 | 0.207 | -0.048 |
-| 30 | 0.155 | 0.653 | -0.391 | -0.107 |
+| 1 | -1.352 | -0.822 | -0.544 | 0.014 |
+| 2 | 0.239 | 0.719 | -0.485 | 0.005 |
+| 3 | 0.139 | -0.387 | 0.482 | 0.044 |
+| 4 | -2.282 | -1.399 | -0.843 | -0.040 |
+| 5 | 0.322 | 0.305 | 0.011 | 0.006 |
+| 6 | 0.677 | 0.954 | -0.334 | 0.057 |
+| 7 | -0.814 | -0.953 | 0.155 | -0.016 |
+| 8 | -2.042 | -1.134 | -0.936 | 0.028 |
+| 9 | -1.731 | -1.494 | -0.261 | 0.023 |
+| 10 | 1.729 | 1.494 | 0.218 | 0.016 |
+| 11 | 1.071 | 1.819 | -0.756 | 0.009 |
+| 12 | 0.704 | 0.585 | 0.150 | -0.031 |
+| 13 | -0.233 | 0.544 | -0.778 | 0.002 |
+| 14 | 0.355 | 0.721 | -0.382 | 0.017 |
+| 15 | -0.030 | -0.531 | 0.476 | 0.026 |
+| 16 | -1.137 | -1.432 | 0.269 | 0.026 |
+| 17 | 2.295 | 2.395 | -0.097 | -0.003 |
+| 18 | 1.572 | 1.613 | -0.071 | 0.029 |
+| 19 | -0.862 | -1.460 | 0.586 | 0.012 |
+| 20 | -1.997 | -1.845 | -0.158 | 0.006 |
+| 21 | -0.161 | -0.495 | 0.291 | 0.043 |
+| 22 | -2.081 | -1.798 | -0.326 | 0.043 |
+| 23 | -0.536 | -0.674 | 0.107 | 0.031 |
+| 24 | 1.726 | 1.044 | 0.634 | 0.048 |
+| 25 | -0.497 | 0.140 | -0.661 | 0.024 |
+| 26 | 0.883 | 1.391 | -0.490 | -0.018 |
+| 27 | -0.091 | -0.404 | 0.283 | 0.030 |
+| 28 | 3.562 | 2.008 | 1.508 | 0.046 |
+| 29 | 0.630 | 0.378 | 0.218 | 0.033 |
+| 30 | -0.059 | -0.309 | 0.218 | 0.032 |
