@@ -295,7 +295,7 @@ def document(rows, found, run, netlist):
         "",
         "## Method",
         "",
-        "Every die is read in the dark at code 0 with COL held at VREF, and its offset is (OUT - VREFOUT)/4. "
+        "Every die is read in the dark at code 0 with COL held by the hold follower and SEL low, and its offset is (OUT - VREFOUT)/4. "
         "We split the offset into a pair part and a load part from the threshold shifts that the kit drew for that die:",
         "",
         "- pair part = k_off (dVth(M2) - dVth(M1))",
