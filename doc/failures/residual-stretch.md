@@ -61,3 +61,21 @@ Not run on attempt 3: the loop's phase margin, noise, power-up, frames and over-
 Attempt 3 is built, after one review (cases 41 to 44 of doc/design_review.rst). The fixed units stay in the schematic and in the layout, with their drains on VSS instead of the diode node, so that the DAC array keeps its 45 sites and LVS matches. The core's diode node is a port, DIODE, labelled on its trunk in layout/core.py, and the core passes DRC, LVS and extraction. rowmend.drift gained a part for CC's charge, the held read less the same read with Q kept on VREFOUT.
 
 On the built cells with the extracted core, `make drift` gives the nominal die code 0 and an estimated worst \|mean\| + 3 sigma of 0.741 mV (70 C, 1.9 V), against 1.830 mV before (doc/residual-drift.md). The residual rows of the sign-off run judge the 30 dies themselves (README).
+
+## Read through the pixel
+
+With attempt 3 built, the residual bench's 30 dies at tt meet the stretch on the held read (0.786 mV at 70 C and 1.9 V) but not on the read through the pixel (residual_readout, 1.379 mV at 70 C and 1.9 V). At that condition the held reads average +0.198 mV with a sigma of 0.196 mV, and a read through the pixel sits above its held read by +0.165 mV on average with a die-to-die sigma of 0.196 mV (`signoff sim signoff/rowmend.toml residual --corner tt --samples 30`, schematic cells with the extracted core).
+
+That difference follows each die's pixel, not its amplifier. A regression of it on the 30 dies' threshold shifts leaves 0.04 mV of 0.19 mV unexplained with five devices only: the hold follower (+7.5 mV/V) and its select copy (+1.3 mV/V) against the pixel's follower (-6.8 mV/V), reset device (-8.6 mV/V) and select device (-1.6 mV/V). All five move the pixel's dark level against the held level, so the difference is about 0.7% of the distance between them. The held level is shared, while every pixel's own level spreads by some 25 mV (the select devices alone draw 55 to 65 mV of threshold sigma), so no replica can follow it.
+
+We tried two changes of the row timing on scratch copies, each judged on 30 dies at 70 C and 1.9 V, the worst condition:
+
+| attempt | change | held read, mean and sigma (mV) | through the pixel less held, mean and sigma (mV) | residual_readout (mV) | stretch |
+|---|---|---|---|---|---|
+| 3, as built | CC cancellation, HOLD for the 0.1 us flush | +0.198, 0.196 | +0.165, 0.196 | 1.379 | missed |
+| 4 | SEL low through each soft reset, HOLD until 10 ns after RST falls, so the pixel resets apart from COL | +0.198, 0.196 | -0.662, 0.139 | 1.327 | missed |
+| 5 | HOLD high through the whole soft reset, SEL high | +0.198, 0.196 | +0.218, 0.128 | 1.266 | missed |
+
+Each was run as `signoff sim signoff/rowmend.toml residual --corner tt --samples 30 --at temp=70 --at vdd=1.9` on a scratch copy whose benches/rig/pixel_readout.spice carried the change. Both attempts narrow the spread, as a pixel that resets with less of COL's motion should, but each moves the mean by as much. Attempt 4 also stretches the settling of the bright step to 0.998 us at tt, because the column's last move now comes 0.5 us into the read, and attempt 5 puts the die without mismatch 0.25 mV above its held read at 70 C and 1.9 V, past dark_readout's 0.2 mV.
+
+By analysis the stretch on this measure is out of reach with a shared hold level. The held read alone already spends 0.79 mV, a mean of 0.2 mV and three sigma of 0.59 mV, of which the quantization of a 0.45 mV step is 0.39 mV. A difference from the held read with a sigma of 0.13 mV, the best of the three, adds about 0.15 mV to three sigma in quadrature, and its own mean of 0.17 to 0.22 mV adds to the held read's mean, which leaves about 1.1 to 1.2 mV at the best. The residual_readout row itself is met with 0.62 mV to spare.
