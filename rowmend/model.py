@@ -97,7 +97,7 @@ def load_parameters(path):
 # EQUATIONS
 
 def switch_share_mv(p):
-    """What the core's own offset leaves of the systematic offset, mostly the charge of the reset switches."""
+    """What the core's own offset leaves of the systematic offset: CC's cancelling charge and the reset switches' charge."""
     return p.systematic_mv - p.k_off * p.vos_mv
 
 
@@ -511,7 +511,8 @@ def document(found, results, table, enough, count, runs):
     lines += [
         "",
         f"The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is "
-        "the OTA's part, and the switch share is the rest, mostly the charge that SX leaves on X. The noise parts at "
+        "the OTA's part, and the switch share is the rest: CC's charge from the diode node, which cancels the OTA's "
+        "part, and the charge that SX leaves on X. The noise parts at "
         f"tt are {parts}.",
         "",
         "## Offset and trim coverage",

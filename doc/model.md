@@ -16,12 +16,12 @@ The parameters come from block runs at the same corner with mismatch switched of
 
 | corner | T, VDD | gm1 (uS) | gm3/gm1 | A (dB) | core offset (mV at INN) | k_off | systematic (mV) | switch share (mV) | step up / down (mV) | unit (nA) | noise (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 C, 1.8 V | 94.8 | 0.956 | 42.6 | -0.771 | 1.7105 | -1.016 | 0.304 | 0.477 / 0.495 | 28.4 | 218 |
-| ss_cold | 0 C, 1.7 V | 97.8 | 0.968 | 42.7 | -1.738 | 1.7364 | -2.822 | 0.196 | 0.416 / 0.433 | 26.2 | 204 |
-| ss_hot | 70 C, 1.7 V | 87.4 | 0.929 | 42.2 | -0.678 | 1.7033 | -0.920 | 0.235 | 0.447 / 0.461 | 24.9 | 264 |
-| ff_hot | 70 C, 1.9 V | 89.1 | 0.937 | 42.2 | 0.466 | 1.7070 | 1.223 | 0.428 | 0.562 / 0.579 | 31.0 | 286 |
+| tt | 27 C, 1.8 V | 97.2 | 0.906 | 42.8 | -4.685 | 1.6388 | 0.016 | 7.694 | 0.458 / 0.476 | 28.5 | 217 |
+| ss_cold | 0 C, 1.7 V | 99.9 | 0.921 | 42.9 | -5.107 | 1.6308 | 0.420 | 8.748 | 0.392 / 0.409 | 26.2 | 203 |
+| ss_hot | 70 C, 1.7 V | 89.2 | 0.886 | 42.4 | -4.363 | 1.6170 | 0.611 | 7.665 | 0.425 / 0.439 | 24.9 | 263 |
+| ff_hot | 70 C, 1.9 V | 91.5 | 0.884 | 42.5 | -4.142 | 1.6599 | -0.346 | 6.529 | 0.546 / 0.565 | 31.0 | 286 |
 
-The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest, mostly the charge that SX leaves on X. The noise parts at tt are amplify 142 uV, reset 110 uV, column 123 uV.
+The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest: CC's charge from the diode node, which cancels the OTA's part, and the charge that SX leaves on X. The noise parts at tt are amplify 140 uV, reset 112 uV, column 122 uV.
 
 ## Offset and trim coverage
 
@@ -29,10 +29,10 @@ Each corner draws 10000 dies with a fixed seed. dVth_pair and dVth_load are draw
 
 | corner | offset mean (mV) | offset sigma (mV) | \|mean\| + 3 sigma (mV) | largest (mV) | trim reach (mV) | coverage |
 |---|---|---|---|---|---|---|
-| tt | -1.027 | 1.505 | 5.544 | 6.89 | 14.8 / 15.3 | 100.00% |
-| ss_cold | -2.834 | 1.532 | 7.430 | 8.81 | 13.2 / 13.7 | 100.00% |
-| ss_hot | -0.931 | 1.491 | 5.404 | 6.72 | 13.2 / 13.7 | 100.00% |
-| ff_hot | 1.211 | 1.497 | 5.701 | 8.03 | 16.7 / 17.2 | 100.00% |
+| tt | 0.005 | 1.428 | 4.288 | 6.50 | 14.2 / 14.7 | 100.00% |
+| ss_cold | 0.409 | 1.425 | 4.684 | 6.90 | 12.6 / 13.1 | 100.00% |
+| ss_hot | 0.600 | 1.403 | 4.810 | 6.98 | 12.6 / 13.1 | 100.00% |
+| ff_hot | -0.357 | 1.440 | 4.677 | 6.19 | 16.1 / 16.7 | 100.00% |
 
 Note that the 30-die sample of the sign-off drew a larger pair part than these coefficients predict (doc/mismatch.md), so the model's sigma is the lower of the two.
 
@@ -42,19 +42,19 @@ The search runs at 27 C and 1.8 V of each corner's process, and the residual is 
 
 | corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 1.443 | 1.083 | 1.530 | 1.811 | 1.811 | yes | no |
-| ss_cold | 1.403 | 1.044 | 1.513 | 1.786 | 1.786 | yes | no |
-| ss_hot | 1.403 | 1.044 | 1.513 | 1.786 | 1.786 | yes | no |
-| ff_hot | 1.475 | 1.115 | 1.542 | 1.832 | 1.832 | yes | no |
+| tt | 0.685 | 0.427 | 0.494 | 0.712 | 0.712 | yes | yes |
+| ss_cold | 0.598 | 0.404 | 0.482 | 0.578 | 0.598 | yes | yes |
+| ss_hot | 0.598 | 0.404 | 0.482 | 0.578 | 0.598 | yes | yes |
+| ff_hot | 0.793 | 0.525 | 0.612 | 0.841 | 0.841 | yes | yes |
 
 The sensor reads through the pixel, not held, and the same measure on those reads adds each condition's readout term (mV at COL, in brackets) to every die. The term is the die without mismatch's. On transistors it also spreads from die to die, because the held level cannot follow each pixel's own reset level, and the model does not draw that spread.
 
 | corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 1.364 (+0.078) | 0.998 (+0.084) | 1.625 (+0.095) | 1.922 (+0.111) | 1.922 | yes | no |
-| ss_cold | 1.343 (+0.060) | 0.957 (+0.086) | 1.587 (+0.074) | 1.881 (+0.095) | 1.881 | yes | no |
-| ss_hot | 1.343 (+0.060) | 0.957 (+0.086) | 1.587 (+0.074) | 1.881 (+0.095) | 1.881 | yes | no |
-| ff_hot | 1.387 (+0.088) | 1.021 (+0.093) | 1.649 (+0.106) | 1.948 (+0.116) | 1.948 | yes | no |
+| tt | 0.595 (+0.090) | 0.503 (+0.096) | 0.598 (+0.103) | 0.830 (+0.118) | 0.830 | yes | yes |
+| ss_cold | 0.526 (+0.072) | 0.501 (+0.097) | 0.455 (+0.084) | 0.685 (+0.106) | 0.685 | yes | yes |
+| ss_hot | 0.526 (+0.072) | 0.501 (+0.097) | 0.455 (+0.084) | 0.685 (+0.106) | 0.685 | yes | yes |
+| ff_hot | 0.695 (+0.098) | 0.512 (+0.105) | 0.724 (+0.112) | 0.965 (+0.123) | 0.965 | yes | yes |
 
 ## Tester read noise and averaging
 
@@ -62,14 +62,14 @@ A tester's read carries 0.16 to 0.19 mV rms at COL. The search averages a set nu
 
 | read noise (mV rms) | 1 a code | 2 a code | 4 a code | 8 a code |
 |---|---|---|---|---|
-| 0 | 1.811 | 1.811 | 1.811 | 1.811 |
-| 0.06 | 1.836 | 1.819 | 1.818 | 1.814 |
-| 0.12 | 1.875 | 1.850 | 1.827 | 1.821 |
-| 0.18 | 1.940 | 1.885 | 1.849 | 1.832 |
-| 0.24 | 2.035 | 1.935 | 1.881 | 1.846 |
-| 0.3 | 2.138 | 1.997 | 1.913 | 1.867 |
+| 0 | 0.712 | 0.712 | 0.712 | 0.712 |
+| 0.06 | 0.729 | 0.719 | 0.715 | 0.713 |
+| 0.12 | 0.773 | 0.744 | 0.731 | 0.716 |
+| 0.18 | 0.859 | 0.783 | 0.745 | 0.728 |
+| 0.24 | 0.956 | 0.840 | 0.780 | 0.747 |
+| 0.3 | 1.056 | 0.901 | 0.812 | 0.761 |
 
-At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (1.940 mV). The datasheet gives the tester 4 reads a code, which holds it at 1.849 mV, 0.038 mV above noiseless reads, to keep margin for a noisier tester.
+At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (0.859 mV). The datasheet gives the tester 4 reads a code, which holds it at 0.745 mV, 0.034 mV above noiseless reads, to keep margin for a noisier tester.
 
 ![Offset before trim and its parts](model_offset.png)
 
@@ -85,5 +85,5 @@ Gate and capacitor plate area from the sizes, for one column. The 1023 other row
 | colload | 129 |
 | bias | 2112 |
 | core | 3363 |
-| scnet | 526 |
-| total | 6132 |
+| scnet | 531 |
+| total | 6136 |
