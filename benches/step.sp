@@ -29,7 +29,8 @@ let light_na = const.light_step*1e9
 echo "light_na = $&light_na"
 
 * STEP
-* The flush takes COL to VREF and OUT out of its range, so the excursion is printed with the settling.
+* The flush takes COL to the held dark level and OUT out of its range, so the excursion is printed with the
+* settling.
 alterparam light = $&const.light_step
 reset
 tran 1n $&stop_time
@@ -37,12 +38,20 @@ wrdata step.txt v(out) v(xcolumn.col)
 meas tran out_max max v(out) from=$&signal_time to=$&level_time
 meas tran out_min min v(out) from=$&signal_time to=$&level_time
 meas tran x_min min v(xcolumn.xamp.x) from=$&signal_time to=$&level_time
+meas tran column_low find v(xcolumn.col) at=$&signal_time
+let const.column_low = column_low
+
+* DARK ROW
+* The read's reset starts 10 ns after PHI1O falls, before OUT has settled from SO's release, so the gain is
+* taken against a dark row's read at the same moment rather than against OUT before the step.
+alterparam light = 0
+reset
+tran 1n $&stop_time
+wrdata step_dark.txt v(out) v(xcolumn.col)
 
 * HEADROOM OF THE COLUMN
 * COL is lowest at the bright sample, where the sink must still be saturated. The sink's saturation
 * voltage is read at the operating point, because it hardly moves with its drain in weak inversion.
-meas tran column_low find v(xcolumn.col) at=$&signal_time
-let const.column_low = column_low
 save @m.xcolumn.xload.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let margin_column = const.column_low - @m.xcolumn.xload.xsink1.msky130_fd_pr__nfet_01v8[vdsat]

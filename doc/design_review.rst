@@ -12,8 +12,10 @@ so were the plan's next steps (cases 27 to 36). The hold follower and the replic
 32 were reviewed once before they were built, from the specification, the plan and the proposed change,
 with schematic probes that lumped the other 1023 columns (cases 37 to 39), and case 40 was found when the
 first search read was run on them. The offset cancellation that replaced the fixed DAC units was reviewed
-once before it was built, with probes on the scratch cells of its attempt (cases 41 to 44). The table keeps every finding with its fix and the bench or test that
-covers it. Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 44
+once before it was built, with probes on the scratch cells of its attempt (cases 41 to 44). The row timing
+that the over-exposure bench showed to be needed (case 45) was reviewed once before it was built, with probes
+of the step bench (cases 46 and 47). The table keeps every finding with its fix and the bench or test that
+covers it. Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 47
 come from the schematic pixel and amplifier on the extracted core, but for the probes of cases 37 to 39 and
 41 to 44, which are schematic throughout.
 
@@ -246,3 +248,18 @@ come from the schematic pixel and amplifier on the extracted core, but for the p
      - minor
      - The fixed units stay in the schematic and the layout with their drains on VSS, and the split was run again on the cells as built.
      - core's LVS (signoff/core.toml); `make drift` (doc/residual-drift.md)
+   * - 45
+     - The over-exposure bench: an over-exposed read clips the OTA and leaves X about 135 mV above VREF, and X was reset at the row's end, together with the next row's flush, so its return coupled through Cs into the held COL and the next dark read sat 0.16 to 0.50% of full scale high. Ideal bias lines left it so.
+     - major
+     - The row is retimed: the read's reset starts 10 ns after PHI1O falls (1.41 us), the next stage reads from 2.71 to 2.81 us, and PHI1X and PHI1O rise at 2.81 us, 0.19 us before the next flush. The sample and the read each stay 0.8 us after their own resets.
+     - overexposure bench, rows ghost_dark_5x, ghost_dark_20x, ghost_bright_5x and ghost_bright_20x at every corner; doc/failures/overexposure-ghost.md
+   * - 46
+     - Review of that timing before it was built: the frames, readout and over-exposure rigs tied the read window and the amplifier's reset to the row's end, so a release at 2.81 us would have cut into the frames' read window and left the readout bench averaging OUT at VREFOUT for most of its window.
+     - major
+     - A t_release parameter, 0.1 us after the read starts, ends the read window and raises PHI1X and PHI1O in every rig and in the readout bench's measures.
+     - frames, dark, overexposure and readout benches
+   * - 47
+     - The same review: with the read's reset 10 ns after PHI1O falls, the step bench's gain sampled OUT 20 ns before the step while SO still held it, so SO's release (3 to 7 mV at OUT) entered the gain.
+     - minor
+     - The step bench runs a dark row as well, and the gain is the bright row's OUT less the dark row's at the record's end, over COL's rise in the bright row less that in the dark one.
+     - step bench, rows gain and gain_fast_low_supply; tests/test_post_step.py

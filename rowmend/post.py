@@ -42,15 +42,22 @@ def need(found, *names):
 
 
 def step(folder):
-    """Gain and settling of OUT on the column's reset step, from step.txt (OUT and COL against time).
+    """Gain and settling of OUT on the column's reset step, from step.txt and step_dark.txt (OUT and COL against time).
 
-    The gain is taken 20 ns before the step and at the end of the record. OUT falls as COL rises.
+    OUT is still settling from SO's release when the step starts, so the gain is OUT at the end of the bright
+    record less OUT at the end of the dark one, over COL's rise from 20 ns before the step to the end in the
+    bright record less the same rise in the dark one. OUT falls as COL rises.
     """
     start, final = need(logged(folder), "step_start", "step_final")
     times, out, _, col = columns(folder / "step.txt", 2)
+    dark_times, dark_out, _, dark_col = columns(folder / "step_dark.txt", 2)
     sample = start - 20e-9
-    out_step = measure.value_at(times, out, final) - measure.value_at(times, out, sample)
-    col_step = measure.value_at(times, col, final) - measure.value_at(times, col, sample)
+
+    def rise(scale, wave):
+        return measure.value_at(scale, wave, final) - measure.value_at(scale, wave, sample)
+
+    out_step = measure.value_at(times, out, final) - measure.value_at(dark_times, dark_out, final)
+    col_step = rise(times, col) - rise(dark_times, dark_col)
     gain = -measure.gain(out_step, col_step)
     settle = measure.settling_time(times, out, start, final, column=col, closed_gain=-gain)
     return {"gain": gain, "settle_us": settle * 1e6, "col_step_mv": col_step * 1e3, "out_step_mv": out_step * 1e3}

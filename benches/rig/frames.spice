@@ -7,7 +7,7 @@
 * but these two, so whatever a frame leaves on the photodiode reaches the next one.
 .param t_row=3u t_flush=0.1u t_soft=0.4u t_open={t_flush + t_soft} t_delay=0.8u t_lead=0.1u t_wait=1u
 .param t_light=0.7u t_light_end=0.9u t_x={t_open + t_delay} t_o={t_x + 0.1u}
-.param t_rst=1.6u t_rst_end={t_rst + t_open} t_read={t_rst_end + t_delay}
+.param t_rst={t_o + 10n} t_rst_end={t_rst + t_open} t_read={t_rst_end + t_delay} t_release={t_read + 0.1u}
 .param t_replica={t_open + t_lead} t_init=0.1u t_transfer={t_init + t_replica + t_flush}
 .param t_trim_x={t_transfer + t_wait} t_trim_end={t_trim_x + 1u} t_pixel={t_trim_end + t_replica}
 .param frames=8 t_end={t_pixel + (frames - 1)*t_row + 50n}
@@ -32,8 +32,8 @@ vrstd_read rstd_source rstd_open pulse(0 {-vdd} {t_pixel + t_rst} {edge} {edge} 
 vhold_open hold_open hold_trim pulse(0 {vdd} {t_pixel + t_row} {edge} {edge} {t_flush - edge} {t_row})
 vhold_read hold_source hold_open pulse(0 {vdd} {t_pixel + t_rst} {edge} {edge} {t_flush - edge} {t_row})
 vsel sel_source 0 pwl(0 0 {t_pixel} 0 {t_pixel + edge} {vdd})
-vphi1x phi1x_source phi1x_trim pulse(0 {-vdd} {t_pixel + t_x} {edge} {edge} {t_row - t_x - edge} {t_row})
-vphi1o phi1o_source phi1o_trim pulse(0 {-vdd} {t_pixel + t_o} {edge} {edge} {t_row - t_o - edge} {t_row})
+vphi1x phi1x_source phi1x_trim pulse(0 {-vdd} {t_pixel + t_x} {edge} {edge} {t_release - t_x - edge} {t_row})
+vphi1o phi1o_source phi1o_trim pulse(0 {-vdd} {t_pixel + t_o} {edge} {edge} {t_release - t_o - edge} {t_row})
 
 * REPLICA
 * One reset before the trim read's hold, with XFER high throughout, then one ending t_lead before each hold of
@@ -58,4 +58,4 @@ rphi1o phi1o_source phi1o 1k
 
 * NEXT STAGE SAMPLE
 * high while the next stage reads OUT, and drives nothing
-vread read read_trim pulse(0 {vdd} {t_pixel + t_read} {edge} {edge} {t_row - t_read - 2*edge} {t_row})
+vread read read_trim pulse(0 {vdd} {t_pixel + t_read} {edge} {edge} {t_release - t_read - 2*edge} {t_row})

@@ -14,7 +14,7 @@
 .param light=0 t_flush=0.1u t_soft=0.4u t_delay=0.8u t_lead=0.1u
 .param t_init=50n t_start={t_init+t_flush+t_soft+t_lead}
 .param t_open={t_start+t_flush+t_soft} t_light={t_start+0.7u} t_dark={t_start+0.9u}
-.param t_x={t_open+t_delay} t_o={t_x+0.1u} t_rst={t_start+1.6u} t_step={t_rst+t_flush} t_rst_end={t_step+t_soft}
+.param t_x={t_open+t_delay} t_o={t_x+0.1u} t_rst={t_o+10n} t_step={t_rst+t_flush} t_rst_end={t_step+t_soft}
 .param t_read={t_rst_end+t_delay} t_end={t_read+0.1u}
 .param t_replica={t_rst-t_lead-t_soft-t_flush}
 

@@ -9,7 +9,8 @@
 * filter needs that long to bring the offset back within 0.05 mV.
 .param light=0 t_settle=3u t_bright={t_loaded+t_settle} t_row=3u t_dark={t_bright+t_row} t_end={t_dark+t_row}
 .param t_flush=0.1u t_soft=0.4u t_open={t_flush+t_soft} t_delay=0.8u t_lead=0.1u t_light=0.7u t_light_end=0.9u
-.param t_x={t_open+t_delay} t_o={t_x+0.1u} t_rst=1.6u t_rst_end={t_rst+t_open} t_read={t_rst_end+t_delay}
+.param t_x={t_open+t_delay} t_o={t_x+0.1u} t_rst={t_o+10n} t_rst_end={t_rst+t_open} t_read={t_rst_end+t_delay}
+.param t_release={t_read+0.1u}
 .param t_replica={t_lead+t_open} t_init={t_power+0.1u}
 
 * ROW CONTROLS
@@ -50,9 +51,9 @@ vxfer xfer_source 0 pwl(0 0 {t_power} {vdd} {t_init+t_replica+t_flush} {vdd} {t_
 
 * AMPLIFIER RESET
 vphi1x phi1x_source 0 pwl(0 0 {t_power} {vdd} {t_bright+t_x} {vdd} {t_bright+t_x+edge} 0
-+ {t_dark} 0 {t_dark+edge} {vdd} {t_dark+t_x} {vdd} {t_dark+t_x+edge} 0)
++ {t_bright+t_release} 0 {t_bright+t_release+edge} {vdd} {t_dark+t_x} {vdd} {t_dark+t_x+edge} 0)
 vphi1o phi1o_source 0 pwl(0 0 {t_power} {vdd} {t_bright+t_o} {vdd} {t_bright+t_o+edge} 0
-+ {t_dark} 0 {t_dark+edge} {vdd} {t_dark+t_o} {vdd} {t_dark+t_o+edge} 0)
++ {t_bright+t_release} 0 {t_bright+t_release+edge} {vdd} {t_dark+t_o} {vdd} {t_dark+t_o+edge} 0)
 
 * SOURCE IMPEDANCE
 rrst rst_source rst 1k

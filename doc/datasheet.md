@@ -75,7 +75,7 @@ array needs a buffer for VHOLD at the sensor's edge, which is not built yet.
 | VREFOUT | VDD - 0.278 V, at most VDD at every moment, power-up included |
 | IREF | 2 uA |
 | control edges | 2 ns, through a 1 kohm source, as in every testbench |
-| next stage | 0.5 pF on OUT, reading it from 2.9 to 3 us of the row |
+| next stage | 0.5 pF on OUT, reading it from 2.71 to 2.81 us of the row |
 | VHOLD | from the replica, refreshed before every hold |
 | row time | 3 us |
 | trim load | 100 ns clock period, six bits MSB first, then 3 us before the first dark read |
@@ -99,21 +99,23 @@ Times are from the start of the row's slot. SEL is high for the whole row.
 | 0 | flush: RST high, RSTD low and HOLD high, so PD is pulled to VSS and COL is held at the dark level. PHI1X and PHI1O are high |
 | 0.1 | RSTD returns to VDD, HOLD and XFER fall, and the soft reset starts |
 | 0.5 | RST falls and the exposure starts |
-| 1.0 | the replica's reset for the read's hold |
+| 0.81 | the replica's reset for the read's hold |
 | 1.3 | PHI1X falls, 0.8 us after RST fell |
 | 1.4 | PHI1O falls, so COL's exposed level is stored on Cs |
-| 1.6 | the read's flushed reset, with the same timing as at 0 |
-| 2.1 | RST falls, COL is back at its reset level and OUT moves to VREFOUT - 4 dV |
+| 1.41 | the read's flushed reset, with the same timing as at 0 |
+| 1.91 | RST falls, COL is back at its reset level and OUT moves to VREFOUT - 4 dV |
 | 2.4 | the replica's reset for the next row's exposure |
-| 2.9 to 3 | the next stage reads OUT, 0.8 us after RST fell |
-| 3 | PHI1X and PHI1O rise for the next row |
+| 2.71 to 2.81 | the next stage reads OUT, 0.8 us after RST fell |
+| 2.81 | PHI1X and PHI1O rise |
 
-The amplifier holds a row only from the fall of PHI1X to the end of the read (1.7 us), so other rows can
+The amplifier holds a row only from the fall of PHI1X to the end of the read (1.51 us), so other rows can
 expose while it serves this one. Both resets of a row must use exactly this timing, because the exposure
 and the read must start from the same reset level, and the sample and the read must come equally late
 after their resets, because the photodiode droops after a reset by 0.25 mV/us at tt and 0.66 mV/us at
-ff_hot. OUT leaves its range while COL is held during the read's flush, and its recovery is counted in the
-settling time, which runs from 1.6 us.
+ff_hot. The amplifier is reset 0.19 us before the next row's flush, because after an over-exposed read X
+sits about 135 mV from VREF, and resetting it during the flush would couple into the held column and leave
+a ghost in the next row. OUT leaves its range while COL is held during the read's flush, and its recovery is
+counted in the settling time, which runs from 1.41 us.
 
 ## Production trim
 
