@@ -56,21 +56,26 @@ def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, h
         at(start + ROW + EDGE, out=VREFOUT)
     at(len(rows) * ROW + 50e-9, out=VREFOUT, col=DARK, phi1x=1.8, hold=0, read=0, light=0)
 
+    (folder / "frames.txt").write_text(at_moments(points, frames.SIGNALS, {"vrefout": VREFOUT}))
+    return folder
+
+
+def at_moments(points, signals, extra=None):
+    """Rows of a wrdata file from breakpoints, each signal linear between its own, or fixed by extra."""
     times = sorted(points)
     rows = []
     for moment in times:
         values = []
-        for signal in frames.SIGNALS:
-            if signal == "vrefout":
-                values.append(VREFOUT)
+        for signal in signals:
+            if extra and signal in extra:
+                values.append(extra[signal])
                 continue
             known = [(t, points[t][signal]) for t in times if signal in points[t]]
             after = next(index for index, (t, _) in enumerate(known) if t >= moment)
             (t2, v2), (t1, v1) = known[after], known[max(after - 1, 0)]
             values.append(v2 if t2 == moment or t2 == t1 else v1 + (v2 - v1) * (moment - t1) / (t2 - t1))
         rows.append(" ".join(f"{moment:.12e} {value:.12e}" for value in values))
-    (folder / "frames.txt").write_text("\n".join(rows) + "\n")
-    return folder
+    return "\n".join(rows) + "\n"
 
 
 def test_the_case_file_is_the_known_table(tmp_path):

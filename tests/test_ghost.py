@@ -5,6 +5,8 @@ import pytest
 from rowmend import frames, ghost
 from rowmend.measure import MeasureError
 
+from test_frames import at_moments
+
 ROW = 3e-6
 EDGE = 2e-9
 VREFOUT = 1.47
@@ -24,24 +26,6 @@ OVER_FRAME = 6
 
 # VBNS and VBN in the over-exposed frame: (time after the frame's start, move from their level)
 KICKS = [(1.0e-6, -0.010), (1.7e-6, 0.006)]
-
-
-def at_moments(points, signals, extra=None):
-    """Rows of a wrdata file from breakpoints, each signal linear between its own."""
-    times = sorted(points)
-    rows = []
-    for moment in times:
-        values = []
-        for signal in signals:
-            if extra and signal in extra:
-                values.append(extra[signal])
-                continue
-            known = [(t, points[t][signal]) for t in times if signal in points[t]]
-            after = next(index for index, (t, _) in enumerate(known) if t >= moment)
-            (t2, v2), (t1, v1) = known[after], known[max(after - 1, 0)]
-            values.append(v2 if t2 == moment or t2 == t1 else v1 + (v2 - v1) * (moment - t1) / (t2 - t1))
-        rows.append(" ".join(f"{moment:.12e} {value:.12e}" for value in values))
-    return "\n".join(rows) + "\n"
 
 
 def write_record(folder, table=KNOWN, offset=OFFSET, kicks=KICKS, over_frame=OVER_FRAME):

@@ -56,7 +56,7 @@ schematics.
 ## Results
 
 The core passes DRC in KLayout and Magic, LVS in netgen and extraction. Every row of the column simulates
-the extracted core with the pixel, column load, bias and capacitor network as hand-written schematics with
+the extracted core with the pixel, replica, column load, bias and capacitor network as hand-written schematics with
 junction areas and estimated wire loads, so signoff labels these rows "met on the schematic". Offset,
 residual and model rows are over 30 dies of signoff's fixed-seed mismatch, and the others are one die
 without mismatch. Noise is an estimate from .noise. The model row holds the Python model (rowmend/model.py)
@@ -91,11 +91,12 @@ The figure at each corner is the row's worst there, with its condition where the
 <!-- end of results -->
 
 The residual row is run at tt only, at each of its four temperature and supply conditions, as the
-specification sets it. The stretch row is printed and gates nothing. The offset sigma of the 30 dies is above
-the plan's 1.4 mV budget and above the 1.52 mV that Pelgrom's law predicts for these sizes (doc/mismatch.md).
-The extracted netlist numbers its devices anew, so the fixed seeds draw a new set of dies, and a second
-draw of 30 (`signoff sim signoff/rowmend.toml offset --corner tt --seed 2`) reads 1.52 mV at tt. The
-30-die sigma is itself uncertain by about 13%. The project's own rows follow, from the same runs:
+specification sets it. The stretch row is printed and gates nothing, and it is met on the held read that the
+trim search takes. On a read through the pixel, the sensor's own read, the same measure is the project's
+residual_readout row, met against 2 mV and missed against the 1 mV stretch (doc/failures/residual-stretch.md).
+The extracted netlist numbers its devices anew, so the fixed seeds draw a new set of dies whenever the core
+is redrawn, and a 30-die sigma is itself uncertain by about 13%. The project's own rows follow, from the
+same runs:
 
 <!-- own results: written by tools/results.py -->
 Made at commit 4596f59 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
@@ -126,14 +127,20 @@ Made at commit 4596f59 on a clean clone (make test) by `signoff run signoff/rowm
 | core alone: open-loop gain at the top of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 37.87 (1.7 V) | met | extracted core | core |
 <!-- end of own results -->
 
-Four planted faults are caught in the same runs: the extra MIM piece of Cs left out (gain row), the trim
-DAC units drawn at half their length (trim step row, with the model's unit current and step doubled),
-the trim register loaded LSB first (logic bench row), and an outer drain strip of the layout on the wrong
-node (LVS of signoff/core.toml).
+Five planted faults are caught in the same runs: the extra MIM piece of Cs left out (gain row), the trim
+DAC units drawn at half their length (trim step row, with the model's unit current and step doubled), the
+hold follower drawn at standard threshold (hold_level row), the trim register loaded LSB first (logic bench
+row), and an outer drain strip of the layout on the wrong node (LVS of signoff/core.toml).
+
+signoff/pending lists what is not built yet: the supply rows with the row drivers' own rail, the
+shared-reference bench with a buffer for VHOLD, the x8 gain mode and the layouts of every block but the
+core, and the missed stretch of the read through the pixel.
 
 doc/model.md has the model's parameters and its records over 10,000 dies a corner (offset, trim coverage,
-residual, and the residual against the tester's read noise and averaging). doc/corners.md has the
-crossings and the residual at the other processes, doc/mismatch.md the offset decomposition, doc/layout.md
+residual held and through the pixel, and the residual against the tester's read noise and averaging).
+doc/residual-drift.md splits the trimmed level's drift by its sources. doc/corners.md has the
+crossings and the residual at the other processes, run before the hold follower and the offset
+cancellation and not run again since, doc/mismatch.md the offset decomposition, doc/layout.md
 the floorplan and the extracted capacitances, doc/first-cut.md the first cut's operating points and
 headroom window, and doc/datasheet.md the integrator's view with the main curves.
 

@@ -47,8 +47,10 @@ Every port is labelled on metal in the top cell.
 - The mirror uses the same pattern in two rows, each 50 um finger drawn as two 25 um pieces.
 - The tail's six 16/4 units stand side by side in one row, with a dummy at each end.
 - The DAC's 45 units (W/L 1/16) form a 15 by 3 array. Sink0 sits at the centre, and every other
-  group (14 fixed, 16, 8, 4 and 2 units) takes point-symmetric pairs of places about it, handed
-  out in turn from the centre outward so that each group spreads over the array.
+  group (14 spare, 16, 8, 4 and 2 units) takes point-symmetric pairs of places about it, handed
+  out in turn from the centre outward so that each group spreads over the array. The 14 spare units
+  once cancelled the OTA's systematic offset, and their drains now sit on VSS, because CC in the SC
+  network cancels it instead. The diode node is labelled DIODE on its trunk and is a port of the core.
   A full dummy column stands at each side and a dummy row at each end.
 - Every dummy has all its terminals on one net, so LVS drops it. The pair's dummies are on VSS and
   the mirror's on VDD, each on its own diffusion. The DAC's dummy columns and bottom dummy row
