@@ -63,24 +63,24 @@ without mismatch. Noise is an estimate from .noise. The model row holds the Pyth
 against the transistors of each die. The tables are written by `make docs` from the run named above each.
 
 <!-- results: written by tools/results.py -->
-Made at commit 4596f59 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
+Made at commit 1bd0269 by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from |
 |---|---|---|---|---|---|---|---|
-| offset sigma before trim, 30 dies (mV) | at most 3 | 2.045 | 2.08 | 2.032 | 2.038 | met | extracted core with schematic cells |
-| trim range up (mV) | at least 9 | 14.79 | 12.96 | 13.77 | 17.19 | met | extracted core with schematic cells |
-| trim range down (mV) | at least 9 | 15.54 | 13.63 | 14.41 | 18.16 | met | extracted core with schematic cells |
-| largest trim step (mV) | at most 0.8 | 0.5062 | 0.445 | 0.4695 | 0.5913 | met | extracted core with schematic cells |
-| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.817 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
-| stretch: the same within 1 mV (mV) | within 1 | 1.817 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells |
-| gain | 3.88 to 4.12 | 4.034 | 4.06 | 4.048 | 3.994 | met | extracted core with schematic cells |
-| settling of the step to 0.1% (us) | at most 1 | 0.8195 | 0.7995 | 0.8025 | 0.8455 | met | extracted core with schematic cells |
-| noise at COL, rms, from .noise (uV) | at most 500 | 203.6 | 189.8 | 251.5 | 273.4 | met | extracted core with schematic cells |
-| supply current (uA) | at most 40 | 16.92 | – | – | – | met | extracted core with schematic cells |
-| whole column after the trim search, dark read (mV) | within 0.8 | -0.0893 | – | – | – | met | extracted core with schematic cells |
-| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.9905 | 1.912 | 1.12 | 0.6991 | met | extracted core with schematic cells |
-| phase margin (deg) | at least 60 | 86.76 | 88.84 | 88.5 | 85.53 | met | extracted core with schematic cells |
-| model against transistors, each die's offset (mV) | at most 0.3 | 0.1066 (die 21) | – | – | – | met | model against the extracted core with schematic cells |
+| offset sigma before trim, 30 dies (mV) | at most 3 | 1.387 | 1.384 | 1.361 | 1.398 | met | extracted core with schematic cells |
+| trim range up (mV) | at least 9 | 14.25 | 12.23 | 13.14 | 16.85 | met | extracted core with schematic cells |
+| trim range down (mV) | at least 9 | 14.94 | 12.84 | 13.7 | 17.71 | met | extracted core with schematic cells |
+| largest trim step (mV) | at most 0.8 | 0.4875 | 0.42 | 0.4467 | 0.5777 | met | extracted core with schematic cells |
+| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 0.7914 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
+| stretch: the same within 1 mV (mV) | within 1 | 0.7914 (70 C, 1.9 V) | – | – | – | met (stretch, gates nothing) | extracted core with schematic cells |
+| gain | 3.88 to 4.12 | 4.029 | 4.048 | 4.038 | 3.995 | met | extracted core with schematic cells |
+| settling of the step to 0.1% (us) | at most 1 | 0.8095 | 0.7901 | 0.7905 | 0.8345 | met | extracted core with schematic cells |
+| noise at COL, rms, from .noise (uV) | at most 500 | 217.9 | 204 | 263.6 | 286.7 | met | extracted core with schematic cells |
+| supply current (uA) | at most 40 | 16.81 | – | – | – | met | extracted core with schematic cells |
+| whole column after the trim search, dark read (mV) | within 0.8 | 0.01385 | – | – | – | met | extracted core with schematic cells |
+| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.6388 | 0.8756 | 0.8018 | 0.07378 | met | extracted core with schematic cells |
+| phase margin (deg) | at least 60 | 85.58 | 87.25 | 87.36 | 84.7 | met | extracted core with schematic cells |
+| model against transistors, each die's offset (mV) | at most 0.3 | 0.06556 (die 4) | – | – | – | met | model against the extracted core with schematic cells |
 | trim logic: failed checks in its bench | at most 0 | 0 | – | – | – | met | RTL in Icarus |
 | trim logic: unknown outputs after reset | at most 0 | 0 | – | – | – | met | RTL in Icarus |
 | trim logic: setup slack after the flow (ns) | at least 0 | 5.852 | – | – | – | met | the stock OpenROAD flow |
@@ -99,32 +99,39 @@ is redrawn, and a 30-die sigma is itself uncertain by about 13%. The project's o
 same runs:
 
 <!-- own results: written by tools/results.py -->
-Made at commit 4596f59 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
+Made at commit 1bd0269 by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| COL at the .noise operating point against the readout (mV) | within 10 | -0.02531 | -0.05675 | -1.168 | -1.156 | met | extracted core with schematic cells | rowmend |
-| OUT at the .noise operating point against its level (mV) | within 10 | 0.01275 | 0.01584 | 0.08894 | 0.08703 | met | extracted core with schematic cells | rowmend |
-| OUT at the loop bench's dark operating point (mV) | within 10 | 0.005339 | 0.004533 | 0.006208 | 0.006367 | met | extracted core with schematic cells | rowmend |
-| OUT at the loop bench's bright operating point (mV) | within 10 | 0.03967 | 0.04294 | 0.0466 | 0.03643 | met | extracted core with schematic cells | rowmend |
-| trim search read with 1 pA of leakage against a clean one (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
-| drift of COL over a trim search read with 1 pA of leakage (mV) | within 0.1 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
-| capacitance on COL (pF) | 1.9 to 2.1 | 1.991 | 2.022 | 2.028 | 1.956 | met | schematic | rowmend |
-| lag, a dark frame after a full-scale one, of full scale (%) | at most 1 | 0.07393 | 0.139 | 0.05658 | 0.5742 | met | extracted core with schematic cells | rowmend |
-| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.002187 | 0.006545 | 0.005445 | 0.001345 | met | extracted core with schematic cells | rowmend |
-| the amplifier's hold of a row, on the waveforms (us) | at most 3 | 1.798 | 1.798 | 1.798 | 1.798 | met | extracted core with schematic cells | rowmend |
+| COL at the .noise operating point against the readout (mV) | within 10 | -0.03206 | -0.0207 | -1.143 | -1.237 | met | extracted core with schematic cells | rowmend |
+| OUT at the .noise operating point against its level (mV) | within 10 | 0.0153 | 0.01199 | 0.08928 | 0.09581 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's dark operating point (mV) | within 10 | 0.004858 | 0.005088 | 0.005717 | 0.005518 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's bright operating point (mV) | within 10 | 0.03891 | 0.04263 | 0.0453 | 0.03625 | met | extracted core with schematic cells | rowmend |
+| capacitance on COL (pF) | 1.9 to 2.1 | 1.992 | 2.023 | 2.028 | 1.957 | met | schematic | rowmend |
+| lag, a dark frame after a full-scale one against the dark frames before, of full scale (%) | at most 1 | 0.003572 | 0.01415 | 0.007965 | 0.001458 | met | extracted core with schematic cells | rowmend |
+| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.001366 | 0.001787 | 0.001542 | 0.0004972 | met | extracted core with schematic cells | rowmend |
+| the amplifier's hold of a row, on the waveforms (us) | at most 3 | 1.508 | 1.508 | 1.508 | 1.508 | met | extracted core with schematic cells | rowmend |
 | light on a frame inside the amplifier's hold of it (us) | 0 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
-| every frame's read against its own light, of full scale (%) | at most 3 | 0.4868 | 1.38 | 0.9826 | 0.8167 | met | extracted core with schematic cells | rowmend |
-| peak current from VREF while the supply ramps (uA) | at most 20 | 8.221 | 8.209 | 7.957 | 8.244 | met | extracted core with schematic cells | rowmend |
-| peak current from VREFOUT while the supply ramps (uA) | at most 20 | 9.03 | 9.303 | 8.619 | 8.074 | met | extracted core with schematic cells | rowmend |
-| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.6145 (die 2) | – | – | – | met | extracted core with schematic cells | rowmend |
-| trim range up, each of 30 dies (mV) | at least 9 | 14.62 (die 30) | – | – | – | met | extracted core with schematic cells | rowmend |
-| trim range down, each of 30 dies (mV) | at least 9 | 15.35 (die 12) | – | – | – | met | extracted core with schematic cells | rowmend |
-| gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | – | – | – | 3.973 (1.7 V) | met | extracted core with schematic cells | rowmend |
-| core alone: open-loop gain at the bottom of the swing (dB) | at least 37.8 | 43.83 | 42.63 | – | 44.5 | met | extracted core | core |
-| core alone: open-loop gain at the top of the swing (dB) | at least 37.8 | 39 | 39.68 | – | 37.85 | met | extracted core | core |
-| core alone: open-loop gain at the bottom of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 38.06 (1.7 V) | met | extracted core | core |
-| core alone: open-loop gain at the top of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 37.87 (1.7 V) | met | extracted core | core |
+| every frame's read against its own light, of full scale (%) | at most 3 | 1.094 | 1.736 | 1.824 | 0.1022 | met | extracted core with schematic cells | rowmend |
+| held COL against a dark pixel's COL (mV) | within 5 | -2.183 | -2.976 | -3.33 | -1.682 | met | extracted core with schematic cells | rowmend |
+| dark read through the pixel against the trim search's read (mV) | within 0.2 | 0.09716 | 0.06761 | 0.08125 | 0.1272 | met | extracted core with schematic cells | rowmend |
+| the same at 0 and 70 C, 1.7 and 1.9 V (mV) | within 0.2 | 0.1194 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells | rowmend |
+| residual read through the pixel, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.382 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells | rowmend |
+| stretch: the same within 1 mV (mV) | within 1 | 1.382 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells | rowmend |
+| peak current from VREF while the supply ramps (uA) | at most 20 | 3.369 | 3.252 | 2.671 | 2.224 | met | extracted core with schematic cells | rowmend |
+| peak current from VREFOUT while the supply ramps (uA) | at most 20 | 9.217 | 11.18 | 11.41 | 8.868 | met | extracted core with schematic cells | rowmend |
+| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.5877 (die 30) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range up, each of 30 dies (mV) | at least 9 | 14.12 (die 14) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range down, each of 30 dies (mV) | at least 9 | 14.79 (die 3) | – | – | – | met | extracted core with schematic cells | rowmend |
+| gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | – | – | – | 3.971 (1.7 V) | met | extracted core with schematic cells | rowmend |
+| dark read after a 5x over-exposed frame against the dark reads before it, of full scale (%) | at most 0.1 | 0.01402 (over 5) | 0.04426 (over 5) | 0.04683 (over 5) | 0.00434 (over 5) | met | extracted core with schematic cells | rowmend |
+| full-scale read after a 5x over-exposed frame against one before it, of full scale (%) | at most 0.1 | 0.00128 (over 5) | 0.001468 (over 5) | 0.001078 (over 5) | 0.0003398 (over 5) | met | extracted core with schematic cells | rowmend |
+| dark read after a 20x over-exposed frame, of full scale (%) | at most 0.1 | 0.01398 (over 20) | 0.04431 (over 20) | 0.04692 (over 20) | 0.00428 (over 20) | met | extracted core with schematic cells | rowmend |
+| full-scale read after a 20x over-exposed frame, of full scale (%) | at most 0.1 | 0.001273 (over 20) | 0.001459 (over 20) | 0.001061 (over 20) | 0.0003312 (over 20) | met | extracted core with schematic cells | rowmend |
+| core alone: open-loop gain at the bottom of the swing (dB) | at least 37.8 | 43.84 | 42.64 | – | 44.51 | met | extracted core | core |
+| core alone: open-loop gain at the top of the swing (dB) | at least 37.8 | 39.55 | 40.12 | – | 38.58 | met | extracted core | core |
+| core alone: open-loop gain at the bottom of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 37.98 (1.7 V) | met | extracted core | core |
+| core alone: open-loop gain at the top of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 38.59 (1.7 V) | met | extracted core | core |
 <!-- end of own results -->
 
 Five planted faults are caught in the same runs: the extra MIM piece of Cs left out (gain row), the trim
