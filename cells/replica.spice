@@ -6,9 +6,9 @@
 * threshold. mult scales the kit's mismatch draw to the copies, which m= alone would give the draw of one.
 * The followers' sources and drains sit at VDD, because a floating source charges slowly through the device
 * and pulls the node up with it.
-xreset RSTDR RSTR REPLICA VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
-xphotodiode VSS REPLICA sky130_fd_pr__diode_pw2nd_05v5 area=1354.24 perim=2355.2
-xfollower VDD REPLICA VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=256 mult=256
+xreset RSTDR RSTR COPIES VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
+xphotodiode VSS COPIES sky130_fd_pr__diode_pw2nd_05v5 area=1354.24 perim=2355.2
+xfollower VDD COPIES VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=256 mult=256
 
 * TRANSFER
 * Like the pixel's photodiode, the copies droop after their reset (0.25 mV/us at tt, 0.66 mV/us at ff_hot),
@@ -16,13 +16,13 @@ xfollower VDD REPLICA VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0
 * to a hold capacitor on VHOLD until the hold has drawn its charge, and VHOLD then keeps that level while the
 * copies droop and reset again. XFER must stay high through the first reset after power-up, so that the
 * hold capacitor starts at the copies' level.
-xtransfer REPLICA XFER_B VHOLD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtransfer COPIES XFER_B VHOLD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_n XFER_B XFER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_p XFER_B XFER VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold VHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * WIRE ESTIMATES
 * 0.3 fF a copy, as on the pixel's photodiode
-cwire_replica REPLICA VSS 76.8f
+cwire_replica COPIES VSS 76.8f
 cwire_vhold VHOLD VSS 10f
 .ends replica

@@ -2,10 +2,10 @@ import re
 
 import pytest
 
-from rowmend import frames, ghost
+from rowmend import ghost
 from rowmend.measure import MeasureError
 
-from test_frames import at_moments
+from test_frames import at_moments, write_frames
 
 ROW = 3e-6
 EDGE = 2e-9
@@ -29,42 +29,10 @@ KICKS = [(1.0e-6, -0.010), (1.7e-6, 0.006)]
 
 
 def write_record(folder, table=KNOWN, offset=OFFSET, kicks=KICKS, over_frame=OVER_FRAME):
-    """frames.txt and bias.txt as wrdata writes them: an offset read with HOLD high, then table's frames.
-    Light from 0.4 to 0.7 us, PHI1X falls at 1 us, COL falls by the step until 0.8 us and is reset from 1.2 to
-    1.4 us, the strobe reads from 2.9 us. VBNS and VBN move by kicks in frame over_frame (from 1)."""
-    points = {}
-
-    def at(moment, **levels):
-        points.setdefault(round(moment, 15), {}).update(levels)
-
-    at(0, out=VREFOUT, col=HELD, phi1x=1.8, hold=1.8, read=0, light=0)
-    at(ROW, hold=1.8)
-    at(ROW + EDGE, hold=0)
-    rows = [(0, 0, offset)] + [(light, step, output + offset) for light, step, output in table]
-    for number, (light, step, output) in enumerate(rows):
-        start = number * ROW
-        level = HELD if number == 0 else DARK
-        at(start + 1e-6, phi1x=1.8)
-        at(start + 1e-6 + EDGE, phi1x=0)
-        at(start + ROW, phi1x=0)
-        at(start + ROW + EDGE, phi1x=1.8)
-        at(start + 2.9e-6, read=0)
-        at(start + 2.9e-6 + EDGE, read=1.8)
-        at(start + ROW - EDGE, read=1.8)
-        at(start + ROW, read=0)
-        at(start + 0.4e-6, light=0, col=level)
-        at(start + 0.4e-6 + EDGE, light=light * 1e-9)
-        at(start + 0.7e-6, light=light * 1e-9)
-        at(start + 0.7e-6 + EDGE, light=0)
-        at(start + 0.8e-6, col=level - step)
-        at(start + 1.2e-6, col=level - step, out=VREFOUT)
-        at(start + 1.4e-6, col=level, out=VREFOUT + output)
-        at(start + ROW, out=VREFOUT + output)
-        at(start + ROW + EDGE, out=VREFOUT)
-    end = len(rows) * ROW + 50e-9
-    at(end, out=VREFOUT, col=DARK, phi1x=1.8, hold=0, read=0, light=0)
-    (folder / "frames.txt").write_text(at_moments(points, frames.SIGNALS, {"vrefout": VREFOUT}))
-
+    """frames.txt as test_frames writes it, an offset read with COL held at HELD and then table's frames, and
+    bias.txt beside it. VBNS and VBN move by kicks in frame over_frame (from 1)."""
+    write_frames(folder, table, offset=offset, held=HELD)
+    end = (len(table) + 1) * ROW + 50e-9
     bias = {0: {"vbn": VBN, "vbns": VBNS}, round(end, 15): {"vbn": VBN, "vbns": VBNS}}
     start = over_frame * ROW
     for moment in (start, start + 0.5e-6, start + 2 * ROW):

@@ -1,9 +1,9 @@
 * DARK READOUT WITH COL HELD
 * SEL is low and the hold follower holds COL at the pixel's dark level, so the amplifier alone sets OUT.
 * HOLD is high from power-up. The replica's first reset runs with XFER high, so VHOLD starts at the
-* replica's level and COL dips for the flush but never leaves the sinks' saturation. XFER falls t_flush
-* after the lead, and VHOLD then keeps its level through the read. The controls that are high ramp with
-* the supply.
+* replica's level and COL dips for the flush but never leaves the sinks' saturation. XFER falls
+* t_lead + t_flush after the replica's reset gate, and VHOLD then keeps its level through the read. The
+* controls that are high ramp with the supply.
 .param t_start=0 t_flush=0.1u t_soft=0.4u t_lead=0.1u t_wait=1u
 .param t_replica={t_power+0.1u} t_transfer={t_replica+t_flush+t_soft+t_lead+t_flush}
 .param t_x={max(t_start, t_transfer)+t_wait} t_o={t_x+0.1u} t_read={t_o+0.8u} t_end={t_read+0.1u}
