@@ -134,7 +134,7 @@ code is loaded through trim_ctrl and read 3 us later. The search (rowmend.trim) 
 A search takes at most seven codes. The tester must read each code 4 times and take the mean, so a search
 takes at most 28 reads. A tester's read carries about 0.18 mV rms of noise at COL. With 4 reads a code the
 model gives a trimmed residual on the held read (\|mean\| + 3 sigma over 10,000 dies at tt, worst of 0 and
-70 C and 1.7 and 1.9 V) of 0.745 mV, against 0.712 mV with noiseless reads and 0.859 mV with one read a
+70 C and 1.7 and 1.9 V) of 0.749 mV, against 0.712 mV with noiseless reads and 0.856 mV with one read a
 code, so four reads a code keep the held read within the 1 mV stretch. doc/model.md has the table against
 read noise and count (`make model-records`, model).
 

@@ -16,12 +16,12 @@ The parameters come from block runs at the same corner with mismatch switched of
 
 | corner | T, VDD | gm1 (uS) | gm3/gm1 | A (dB) | core offset (mV at INN) | k_off | systematic (mV) | switch share (mV) | step up / down (mV) | unit (nA) | noise (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 C, 1.8 V | 97.2 | 0.906 | 42.8 | -4.685 | 1.6388 | 0.016 | 7.694 | 0.458 / 0.476 | 28.5 | 217 |
-| ss_cold | 0 C, 1.7 V | 99.9 | 0.921 | 42.9 | -5.107 | 1.6308 | 0.420 | 8.748 | 0.392 / 0.409 | 26.2 | 203 |
-| ss_hot | 70 C, 1.7 V | 89.2 | 0.886 | 42.4 | -4.363 | 1.6170 | 0.611 | 7.665 | 0.425 / 0.439 | 24.9 | 263 |
-| ff_hot | 70 C, 1.9 V | 91.5 | 0.884 | 42.5 | -4.142 | 1.6599 | -0.346 | 6.529 | 0.546 / 0.565 | 31.0 | 286 |
+| tt | 27 C, 1.8 V | 97.2 | 0.906 | 42.8 | -4.685 | 1.6386 | 0.023 | 7.699 | 0.458 / 0.475 | 28.5 | 218 |
+| ss_cold | 0 C, 1.7 V | 99.9 | 0.921 | 42.9 | -5.107 | 1.6304 | 0.430 | 8.756 | 0.391 / 0.409 | 26.2 | 204 |
+| ss_hot | 70 C, 1.7 V | 89.2 | 0.886 | 42.4 | -4.363 | 1.6164 | 0.622 | 7.674 | 0.425 / 0.439 | 24.9 | 264 |
+| ff_hot | 70 C, 1.9 V | 91.5 | 0.884 | 42.5 | -4.142 | 1.6599 | -0.343 | 6.532 | 0.546 / 0.565 | 31.0 | 287 |
 
-The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest: CC's charge from the diode node, which cancels the OTA's part, and the charge that SX leaves on X. The noise parts at tt are amplify 140 uV, reset 112 uV, column 122 uV.
+The systematic offset is the amplifier's dark level at code 0. Of it, k_off times the core's own offset is the OTA's part, and the switch share is the rest: CC's charge from the diode node, which cancels the OTA's part, and the charge that SX leaves on X. The noise parts at tt are amplify 141 uV, reset 112 uV, column 123 uV.
 
 ## Offset and trim coverage
 
@@ -29,10 +29,10 @@ Each corner draws 10000 dies with a fixed seed. dVth_pair and dVth_load are draw
 
 | corner | offset mean (mV) | offset sigma (mV) | \|mean\| + 3 sigma (mV) | largest (mV) | trim reach (mV) | coverage |
 |---|---|---|---|---|---|---|
-| tt | 0.005 | 1.428 | 4.288 | 6.50 | 14.2 / 14.7 | 100.00% |
-| ss_cold | 0.409 | 1.425 | 4.684 | 6.90 | 12.6 / 13.1 | 100.00% |
-| ss_hot | 0.600 | 1.403 | 4.810 | 6.98 | 12.6 / 13.1 | 100.00% |
-| ff_hot | -0.357 | 1.440 | 4.677 | 6.19 | 16.1 / 16.7 | 100.00% |
+| tt | 0.011 | 1.427 | 4.294 | 6.51 | 14.2 / 14.7 | 100.00% |
+| ss_cold | 0.419 | 1.425 | 4.693 | 6.90 | 12.6 / 13.1 | 100.00% |
+| ss_hot | 0.611 | 1.403 | 4.819 | 6.99 | 12.6 / 13.1 | 100.00% |
+| ff_hot | -0.354 | 1.440 | 4.673 | 6.20 | 16.1 / 16.7 | 100.00% |
 
 Note that the 30-die sample of the sign-off drew a larger pair part than these coefficients predict (doc/mismatch.md), so the model's sigma is the lower of the two.
 
@@ -42,19 +42,19 @@ The search runs at 27 C and 1.8 V of each corner's process, and the residual is 
 
 | corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 0.685 | 0.427 | 0.494 | 0.712 | 0.712 | yes | yes |
-| ss_cold | 0.598 | 0.404 | 0.482 | 0.578 | 0.598 | yes | yes |
-| ss_hot | 0.598 | 0.404 | 0.482 | 0.578 | 0.598 | yes | yes |
-| ff_hot | 0.793 | 0.525 | 0.612 | 0.841 | 0.841 | yes | yes |
+| tt | 0.686 | 0.428 | 0.494 | 0.712 | 0.712 | yes | yes |
+| ss_cold | 0.598 | 0.403 | 0.483 | 0.578 | 0.598 | yes | yes |
+| ss_hot | 0.598 | 0.403 | 0.483 | 0.578 | 0.598 | yes | yes |
+| ff_hot | 0.793 | 0.525 | 0.611 | 0.841 | 0.841 | yes | yes |
 
 The sensor reads through the pixel, not held, and the same measure on those reads adds each condition's readout term (mV at COL, in brackets) to every die. The term is the die without mismatch's. On transistors it also spreads from die to die, because the held level cannot follow each pixel's own reset level, and the model does not draw that spread.
 
 | corner | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V | worst | within 2 mV | within 1 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 0.595 (+0.090) | 0.503 (+0.096) | 0.598 (+0.103) | 0.830 (+0.118) | 0.830 | yes | yes |
-| ss_cold | 0.526 (+0.072) | 0.501 (+0.097) | 0.455 (+0.084) | 0.685 (+0.106) | 0.685 | yes | yes |
-| ss_hot | 0.526 (+0.072) | 0.501 (+0.097) | 0.455 (+0.084) | 0.685 (+0.106) | 0.685 | yes | yes |
-| ff_hot | 0.695 (+0.098) | 0.512 (+0.105) | 0.724 (+0.112) | 0.965 (+0.123) | 0.965 | yes | yes |
+| tt | 0.597 (+0.089) | 0.501 (+0.095) | 0.598 (+0.104) | 0.832 (+0.119) | 0.832 | yes | yes |
+| ss_cold | 0.530 (+0.068) | 0.496 (+0.094) | 0.451 (+0.081) | 0.683 (+0.105) | 0.683 | yes | yes |
+| ss_hot | 0.530 (+0.068) | 0.496 (+0.094) | 0.451 (+0.081) | 0.683 (+0.105) | 0.683 | yes | yes |
+| ff_hot | 0.695 (+0.099) | 0.514 (+0.107) | 0.725 (+0.114) | 0.968 (+0.127) | 0.968 | yes | yes |
 
 ## Tester read noise and averaging
 
@@ -63,13 +63,13 @@ A tester's read carries 0.16 to 0.19 mV rms at COL. The search averages a set nu
 | read noise (mV rms) | 1 a code | 2 a code | 4 a code | 8 a code |
 |---|---|---|---|---|
 | 0 | 0.712 | 0.712 | 0.712 | 0.712 |
-| 0.06 | 0.729 | 0.719 | 0.715 | 0.713 |
-| 0.12 | 0.773 | 0.744 | 0.731 | 0.716 |
-| 0.18 | 0.859 | 0.783 | 0.745 | 0.728 |
-| 0.24 | 0.956 | 0.840 | 0.780 | 0.747 |
-| 0.3 | 1.056 | 0.901 | 0.812 | 0.761 |
+| 0.06 | 0.730 | 0.718 | 0.716 | 0.713 |
+| 0.12 | 0.782 | 0.744 | 0.727 | 0.717 |
+| 0.18 | 0.856 | 0.786 | 0.749 | 0.731 |
+| 0.24 | 0.952 | 0.838 | 0.772 | 0.741 |
+| 0.3 | 1.048 | 0.901 | 0.815 | 0.764 |
 
-At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (0.859 mV). The datasheet gives the tester 4 reads a code, which holds it at 0.745 mV, 0.034 mV above noiseless reads, to keep margin for a noisier tester.
+At 0.18 mV rms, 1 read a code keeps the residual within 2 mV (0.856 mV). The datasheet gives the tester 4 reads a code, which holds it at 0.749 mV, 0.036 mV above noiseless reads, to keep margin for a noisier tester.
 
 ![Offset before trim and its parts](model_offset.png)
 
