@@ -3,18 +3,14 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
-from . import frames, measure, mismatch, model, readout, roles, spice, trim
+from . import mismatch, model, readout, roles, spice, trim
 
-SEARCH = (27.0, 1.8)
+SEARCH = model.SEARCH
+RESIDUAL_CONDITIONS = model.RESIDUAL_CONDITIONS
 CONDITIONS = ((0.0, 1.7), (0.0, 1.9), (27.0, 1.7), SEARCH, (27.0, 1.9), (70.0, 1.7), (70.0, 1.9))
-RESIDUAL_CONDITIONS = ((0.0, 1.7), (0.0, 1.9), (70.0, 1.7), (70.0, 1.9))
-CELLS = spice.ROOT / "cells"
-HELD_RIG = ("supply.spice", "column.spice", "trim_static.spice", "dark_test.spice", "dark_measure.spice")
-DARK_BENCH = spice.ROOT / "benches" / "dark.sp"
 CORE_PATH = "xcolumn.xamp.xcore"
 
 # A threshold this far up turns a fixed unit off as if its gate were tied to VSS (V)
@@ -157,28 +153,13 @@ def units_off(units, path):
 
 # DECKS
 
-INCLUDE = re.compile(r"""(?im)^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""")
-
-
-def inlined(path, cells=CELLS, seen=()):
-    """A SPICE file with its .include files spliced in, where a file of the project's cells/ is taken from cells."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise spice.SpiceError(f"{path} includes itself")
-    if path.is_relative_to(CELLS.resolve()):
-        path = Path(cells).resolve() / path.relative_to(CELLS.resolve())
-    if not path.exists():
-        raise spice.SpiceError(f"{path} is missing")
-    return INCLUDE.sub(lambda match: inlined(path.parent / match[1], cells, (*seen, path)).rstrip("\n"), path.read_text())
-
-
-def held_deck(header, netlist, code, cells=CELLS, members=None, step=0.0, units=(), frozen=False):
+def held_deck(header, netlist, code, members=None, step=0.0, units=(), frozen=False):
     """The trim search's read (HOLD high, SEL low) at a code, with X and OUT sampled while SO still holds OUT.
 
     frozen keeps CC's node Q on VREFOUT, so that CC takes no charge from the diode node.
     """
     lines = [f"Rowmend drift: held read at code {code}", header.rstrip("\n"), f'.include "{netlist}"']
-    lines += [inlined(readout.RIG / name, cells).rstrip("\n") for name in HELD_RIG]
+    lines += [readout.inlined(readout.RIG / name).rstrip("\n") for name in readout.STATIC_RIG]
     lines += [f".param code={code}",
               ".save v(xcolumn.xamp.x) v(xcolumn.col) v(vref)",
               ".meas tran x_open find v(xcolumn.xamp.x) at={t_x-10n}",
@@ -236,24 +217,14 @@ CORE_FIGURES = ("vos_code_mv", "vos_up_mv", "vos_down_mv", "vos_zero_mv", "vos_b
                 "gm1_us", "gds_pair_us", "gds_mirror_us", "vds1", "vds2", "vsd3", "vsd4")
 
 
-def dark_deck(header, netlist, code, cells=CELLS):
-    """The dark bench's deck at a code: the trim search's read, then dark frames through the pixel."""
-    body = DARK_BENCH.read_text().split("\n", 1)[1]
-    if not re.search(r"(?im)^\.control\b", body):
-        raise DriftError(f"{DARK_BENCH} has no .control block")
-    body = INCLUDE.sub(lambda match: inlined(DARK_BENCH.parent / match[1], cells).rstrip("\n"), body)
-    body = re.sub(r"(?im)^\.control\b", f".param code={code}\n.control", body, count=1)
-    return "\n".join([f"Rowmend drift: dark frames at code {code}", header.rstrip("\n"), f'.include "{netlist}"', body])
-
-
 # RUNS
 
 class Column:
     """The nominal die's column under one header, read at any temperature and supply."""
 
-    def __init__(self, header, netlist, folder, cells=CELLS):
+    def __init__(self, header, netlist, folder):
         self.header = model.nominal(header)
-        self.netlist, self.folder, self.cells = Path(netlist), Path(folder), Path(cells)
+        self.netlist, self.folder = Path(netlist), Path(folder)
         text = self.netlist.read_text()
         self.members = roles.roles(text)
         self.units = fixed_units(text)
@@ -270,7 +241,7 @@ class Column:
         return spice.with_conditions(self.header, *condition)
 
     def held(self, code, condition, step=0.0, frozen=False):
-        deck = held_deck(self.at(condition), self.netlist, code, self.cells, self.members, step, frozen=frozen)
+        deck = held_deck(self.at(condition), self.netlist, code, self.members, step, frozen=frozen)
         variant = "_up" if step > 0 else "_down" if step < 0 else "_frozen" if frozen else ""
         found = self.run(deck, f"held_{tag(condition)}_code{code}{variant}")
         names = ("offset_mv", "x_step_mv", "out_step_mv", "vos_read_mv", "col_move_mv")
@@ -285,12 +256,7 @@ class Column:
         return dict(zip(CORE_FIGURES, model.need(self.run(deck, f"core_{tag(condition)}"), CORE_FIGURES, "core run")))
 
     def pixel(self, code, condition):
-        folder = self.folder / f"dark_{tag(condition)}"
-        spice.run(dark_deck(self.at(condition), self.netlist, code, self.cells), folder, "run")
-        try:
-            return frames.dark(folder)["dark_readout_mv"]
-        except measure.MeasureError as error:
-            raise DriftError(f"the dark frames at {tag(condition)} gave no reading: {error}") from None
+        return model.readout_term(self.header, self.netlist, self.folder, *condition, tag=f"_{tag(condition)}", code=code)
 
     def condition(self, code, condition, pixel=True):
         held = self.held(code, condition)

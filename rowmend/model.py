@@ -236,13 +236,23 @@ def noise_parts(header, netlist, folder):
     return tuple((name, found[f"{name}_uv"]) for name in ("amplify", "reset", "column"))
 
 
-def readout_term(header, netlist, folder, temp, vdd, tag=""):
+DARK_BENCH = spice.ROOT / "benches" / "dark.sp"
+
+
+def dark_deck(header, netlist, code=0, title="Rowmend model: dark read through the pixel"):
+    """The dark bench's deck under a header at a code: the trim search's read, then dark frames through the pixel."""
+    body = readout.inlined(DARK_BENCH).split("\n", 1)[1]
+    if not re.search(r"(?im)^\.control\b", body):
+        raise ModelError(f"{DARK_BENCH} has no .control block")
+    body = re.sub(r"(?im)^\.control\b", f".param code={code}\n.control", body, count=1)
+    return "\n".join([title, header.rstrip("\n"), f'.include "{netlist}"', body])
+
+
+def readout_term(header, netlist, folder, temp, vdd, tag="", code=0):
     """The dark bench's read through the pixel less its held read, at COL, mismatch switched off."""
     header = spice.with_conditions(nominal(header), temp, vdd)
-    body = readout.inlined(spice.ROOT / "benches" / "dark.sp").split("\n", 1)[1]
-    text = "\n".join([f"Rowmend model: dark read through the pixel{tag}", header.rstrip("\n"), f'.include "{netlist}"', body])
     place = Path(folder) / f"dark{tag}"
-    spice.run(text, place, "run")
+    spice.run(dark_deck(header, netlist, code, f"Rowmend model: dark read through the pixel{tag}"), place, "run")
     try:
         return frames.dark(place)["dark_readout_mv"]
     except measure.MeasureError as error:

@@ -154,26 +154,6 @@ def test_the_core_deck_prints_every_figure_it_is_read_for():
     assert deck.index("alter vcode dc = 0") < deck.index("[delvto] = 1") < deck.index("vos_bare_mv =")
 
 
-def test_the_dark_deck_sets_the_code_and_needs_a_control_block(tmp_path, monkeypatch):
-    bench = tmp_path / "dark.sp"
-    bench.write_text("Dark\n.param code=0 frames=3\n.control\nrun\n.endc\n.end\n")
-    monkeypatch.setattr(drift, "DARK_BENCH", bench)
-    deck = drift.dark_deck(".temp 27", tmp_path / "cells.spice", 34)
-    assert deck.index(".param code=0") < deck.index(".param code=34") < deck.index(".control")
-    bench.write_text("Dark\n.param code=0\n.end\n")
-    with pytest.raises(DriftError, match="control"):
-        drift.dark_deck(".temp 27", tmp_path / "cells.spice", 34)
-
-
-def test_a_cell_file_is_taken_from_the_given_folder(tmp_path):
-    (tmp_path / "scamp.spice").write_text("* scratch scamp\n")
-    (tmp_path / "column.spice").write_text(".include scamp.spice\n* scratch column\n")
-    text = drift.inlined(drift.readout.RIG / "column.spice", tmp_path)
-    assert "* scratch scamp" in text and "* scratch column" in text
-    with pytest.raises(drift.spice.SpiceError, match="missing"):
-        drift.inlined(drift.readout.RIG / "column.spice", tmp_path / "none")
-
-
 # RECORD
 
 def written(tmp_path, conditions=None, code=34):

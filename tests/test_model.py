@@ -159,6 +159,18 @@ def test_area_counts_one_column_and_leaves_out_the_other_rows():
     assert plates + 0.6 < areas["scnet"] < plates + 0.6 + 2
 
 
+def test_the_dark_deck_sets_the_code_and_needs_a_control_block(tmp_path, monkeypatch):
+    bench = tmp_path / "dark.sp"
+    bench.write_text("Dark\n.param code=0 frames=3\n.control\nrun\n.endc\n.end\n")
+    monkeypatch.setattr(model, "DARK_BENCH", bench)
+    deck = model.dark_deck(".temp 27", tmp_path / "cells.spice", 34)
+    assert deck.index(".param code=0") < deck.index(".param code=34") < deck.index(".control")
+    assert deck.startswith("Rowmend model: dark read through the pixel\n.temp 27\n")
+    bench.write_text("Dark\n.param code=0\n.end\n")
+    with pytest.raises(ModelError, match="control"):
+        model.dark_deck(".temp 27", tmp_path / "cells.spice", 34)
+
+
 def test_area_needs_every_cell():
     with pytest.raises(ModelError, match="no subcircuit pixel"):
         model.area_um2((CASES / "core_fingers.spice").read_text())

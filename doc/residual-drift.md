@@ -40,22 +40,22 @@ The 30-die figures are an estimate from the nominal die. Quantization averages o
 
 | mV at COL | 0 C, 1.7 V | 0 C, 1.9 V | 27 C, 1.7 V | 27 C, 1.8 V | 27 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V |
 |---|---|---|---|---|---|---|---|
-| drain-voltage asymmetry of the pair and mirror | -8.540 | -8.405 | -8.011 | -7.943 | -7.891 | -7.228 | -7.126 |
-| of it the pair, first order | -7.59 | -7.37 | -7.02 | -6.91 | -6.83 | -6.16 | -6.01 |
+| drain-voltage asymmetry of the pair and mirror | -8.539 | -8.405 | -8.011 | -7.942 | -7.890 | -7.227 | -7.125 |
+| of it the pair, first order | -7.59 | -7.37 | -7.02 | -6.90 | -6.83 | -6.16 | -6.01 |
 | of it the mirror, first order | -1.77 | -1.77 | -1.85 | -1.85 | -1.85 | -1.97 | -1.97 |
 | fixed units' cancellation | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
-| CC's charge from the diode node | +7.879 | +7.881 | +7.470 | +7.471 | +7.472 | +6.810 | +6.812 |
+| CC's charge from the diode node | +7.878 | +7.881 | +7.469 | +7.471 | +7.472 | +6.809 | +6.811 |
 | trim code's level | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
-| SX's charge on X | +0.286 | +0.359 | +0.292 | +0.328 | +0.365 | +0.301 | +0.374 |
+| SX's charge on X | +0.287 | +0.360 | +0.293 | +0.330 | +0.366 | +0.303 | +0.376 |
 | OUT against VREFOUT when SX opens | -0.161 | -0.121 | -0.140 | -0.121 | -0.108 | -0.114 | -0.090 |
 | core's offset in the column against the core alone | +0.318 | +0.307 | +0.301 | +0.295 | +0.291 | +0.277 | +0.268 |
-| remainder | -0.015 | -0.015 | -0.014 | -0.014 | -0.015 | -0.013 | -0.015 |
-| trim read (the residual bench's read) | -0.233 | +0.006 | -0.103 | +0.016 | +0.115 | +0.033 | +0.223 |
-| pixel's two reset levels (dark bench) | +0.090 | +0.096 | +0.095 | +0.102 | +0.109 | +0.103 | +0.118 |
-| dark read through the pixel | -0.143 | +0.102 | -0.008 | +0.119 | +0.224 | +0.136 | +0.342 |
-| 30-die mean, estimated | -0.249 | -0.010 | -0.119 | +0.000 | +0.098 | +0.016 | +0.207 |
+| remainder | -0.011 | -0.011 | -0.009 | -0.010 | -0.010 | -0.009 | -0.010 |
+| trim read (the residual bench's read) | -0.227 | +0.012 | -0.097 | +0.023 | +0.121 | +0.039 | +0.230 |
+| pixel's two reset levels (dark bench) | +0.089 | +0.095 | +0.094 | +0.097 | +0.108 | +0.104 | +0.119 |
+| dark read through the pixel | -0.138 | +0.107 | -0.003 | +0.120 | +0.230 | +0.143 | +0.349 |
+| 30-die mean, estimated | -0.250 | -0.011 | -0.119 | +0.000 | +0.099 | +0.017 | +0.207 |
 | 30-die sigma, estimated | 0.160 | 0.147 | 0.135 | 0.135 | 0.135 | 0.164 | 0.178 |
-| \|mean\| + 3 sigma, estimated | 0.729 | 0.452 | 0.525 | 0.404 | 0.504 | 0.508 | 0.741 |
+| \|mean\| + 3 sigma, estimated | 0.729 | 0.452 | 0.525 | 0.404 | 0.505 | 0.508 | 0.741 |
 
 - CC's charge and the asymmetry now sum to -0.66 to -0.31 mV, and the sum moves by only 0.35 mV from 0 C to 70 C, against 1.4 mV for the asymmetry alone. CC's charge shrinks with the asymmetry because both follow M3's source-gate voltage.
 - What remains of the drift follows the supply more than the temperature (+0.95 to +1.2 mV/V), from SX's charge and the asymmetry's own supply dependence.
