@@ -32,14 +32,14 @@ def average(times, values, start, end):
     return area / (end - start)
 
 
-def waveforms(path):
-    """{signal: values} and the times of frames.txt, which holds the SIGNALS against one time scale."""
-    data = columns(path, len(SIGNALS))
+def waveforms(path, signals=SIGNALS):
+    """{signal: values} and the times of a wrdata file, frames.txt by default, that holds signals against one time scale."""
+    data = columns(path, len(signals))
     times = data[0]
     if any(scale != times for scale in data[2::2]):
         raise measure.MeasureError(f"{path} holds vectors of different time scales")
     measure._series(times, times)
-    return times, dict(zip(SIGNALS, data[1::2]))
+    return times, dict(zip(signals, data[1::2]))
 
 
 def frames(times, wave):

@@ -3,21 +3,11 @@
 import sys
 
 from . import frames, measure
-from .post import columns, report
+from .post import report
 
 OVER_RANGE = 1.5  # of the full-scale frames' light; a frame above it is over-exposed
 SAME_LIGHT = 0.01  # both full-scale frames' light agree within this share
 BIAS_SIGNALS = ("vbn", "vbns")
-
-
-def bias_lines(path):
-    """{line: values} and the times of bias.txt, which holds VBN and VBNS against one time scale."""
-    data = columns(path, len(BIAS_SIGNALS))
-    times = data[0]
-    if data[2] != times:
-        raise measure.MeasureError(f"{path} holds vectors of different time scales")
-    measure._series(times, times)
-    return times, dict(zip(BIAS_SIGNALS, data[1::2]))
 
 
 def kick(times, values, start, end):
@@ -46,7 +36,7 @@ def figures(folder):
     each read as OUT - VREFOUT, and both frames must have the same light.
     """
     times, wave = frames.waveforms(folder / "frames.txt")
-    bias_times, lines = bias_lines(folder / "bias.txt")
+    bias_times, lines = frames.waveforms(folder / "bias.txt", BIAS_SIGNALS)
     everything = frames.offset_first(times, wave)
     found = everything[1:]
     peaks = lit_frames(times, wave, found)
