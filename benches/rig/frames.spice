@@ -5,10 +5,8 @@
 * opens its exposure with a flushed reset, samples the signal level on COL when PHI1X falls, then resets
 * again so that COL rises to the reset level and OUT falls by four times the step. The pixel sees no reset
 * but these two, so whatever a frame leaves on the photodiode reaches the next one.
-.param t_row=3u t_flush=0.1u t_soft=0.4u t_open={t_flush + t_soft} t_delay=0.8u t_lead=0.1u t_wait=1u
-.param t_light=0.7u t_light_end=0.9u t_x={t_open + t_delay} t_o={t_x + 0.1u}
-.param t_rst={t_o + 10n} t_rst_end={t_rst + t_open} t_read={t_rst_end + t_delay} t_release={t_read + 0.1u}
-.param t_replica={t_open + t_lead} t_init=0.1u t_transfer={t_init + t_replica + t_flush}
+.include row_timing.spice
+.param t_wait=1u t_init=0.1u t_transfer={t_init + t_replica + t_flush}
 .param t_trim_x={t_transfer + t_wait} t_trim_end={t_trim_x + 1u} t_pixel={t_trim_end + t_replica}
 .param frames=8 t_end={t_pixel + (frames - 1)*t_row + 50n}
 

@@ -7,11 +7,9 @@
 * The controls come up with the supply, as they would from logic on the same rail.
 * The first row starts 3 us after the trim load, because switching the DAC groups kicks VBN and the bias
 * filter needs that long to bring the offset back within 0.05 mV.
-.param light=0 t_settle=3u t_bright={t_loaded+t_settle} t_row=3u t_dark={t_bright+t_row} t_end={t_dark+t_row}
-.param t_flush=0.1u t_soft=0.4u t_open={t_flush+t_soft} t_delay=0.8u t_lead=0.1u t_light=0.7u t_light_end=0.9u
-.param t_x={t_open+t_delay} t_o={t_x+0.1u} t_rst={t_o+10n} t_rst_end={t_rst+t_open} t_read={t_rst_end+t_delay}
-.param t_release={t_read+0.1u}
-.param t_replica={t_lead+t_open} t_init={t_power+0.1u}
+.include row_timing.spice
+.param light=0 t_settle=3u t_bright={t_loaded+t_settle} t_dark={t_bright+t_row} t_end={t_dark+t_row}
+.param t_init={t_power+0.1u}
 
 * ROW CONTROLS
 vrst rst_source 0 pwl(0 0 {t_power} {vdd}
