@@ -19,16 +19,16 @@ Rowmend readout: a bright row then a dark row through the pixel, with the trim c
 * BRIGHT ROW
 .meas tran col_sample_bright find v(xcolumn.col) at={t_bright+t_x}
 .meas tran out_held_bright find v(out) at={t_bright+t_rst}
-.meas tran col_read_bright avg v(xcolumn.col) from={t_bright+t_read} to={t_bright+t_release}
-.meas tran out_read_bright avg v(out) from={t_bright+t_read} to={t_bright+t_release}
-.meas tran vrefout_bright avg v(vrefout) from={t_bright+t_read} to={t_bright+t_release}
+.meas tran col_read_bright avg v(xcolumn.col) from={t_bright+t_read} to={t_bright+t_read_end}
+.meas tran out_read_bright avg v(out) from={t_bright+t_read} to={t_bright+t_read_end}
+.meas tran vrefout_bright avg v(vrefout) from={t_bright+t_read} to={t_bright+t_read_end}
 
 * DARK ROW
 .meas tran col_sample_dark find v(xcolumn.col) at={t_dark+t_x}
 .meas tran out_held_dark find v(out) at={t_dark+t_rst}
-.meas tran col_read_dark avg v(xcolumn.col) from={t_dark+t_read} to={t_dark+t_release}
-.meas tran out_read_dark avg v(out) from={t_dark+t_read} to={t_dark+t_release}
-.meas tran vrefout_dark avg v(vrefout) from={t_dark+t_read} to={t_dark+t_release}
+.meas tran col_read_dark avg v(xcolumn.col) from={t_dark+t_read} to={t_dark+t_read_end}
+.meas tran out_read_dark avg v(out) from={t_dark+t_read} to={t_dark+t_read_end}
+.meas tran vrefout_dark avg v(vrefout) from={t_dark+t_read} to={t_dark+t_read_end}
 
 .control
 set num_threads=1

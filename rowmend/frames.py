@@ -10,6 +10,7 @@ NOMINAL_GAIN = 4.0
 FULL_SCALE = 1.0  # V at OUT
 BRIGHT_RANGE = (0.5, 1.05)  # of full scale, for the light's own step at COL
 LIGHT_FRACTION = 0.01  # of the brightest frame's light; a frame below it is dark
+READ_GUARD = 20e-9  # s from the end of the next stage's read to the release of the amplifier
 SIGNALS = ("out", "vrefout", "col", "phi1x", "hold", "read", "light")
 
 
@@ -46,7 +47,7 @@ def frames(times, wave):
     """One dict a read: the sample, the read window, the hold, the light and the read.
 
     A read is one window of the next stage's strobe. Its frame's signal sample is the last fall of PHI1X
-    before the window, and PHI1X must not rise again before the window ends. A frame with HOLD high at its
+    before the window, and PHI1X must not rise again until READ_GUARD after the window ends. A frame with HOLD high at its
     sample is an offset read. The light's own step is COL just before the frame's light against COL at the
     sample, and a dark frame's step is zero.
     """
@@ -81,6 +82,9 @@ def frames(times, wave):
         release = next((rise for rise in rises if rise > sample), None)
         if release is None or release < end:
             raise measure.MeasureError(f"PHI1X rises before the read ending at {end * 1e6:.4g} us is over")
+        if release - end < READ_GUARD:
+            raise measure.MeasureError(f"the read ending at {end * 1e6:.4g} us ends {(release - end) * 1e9:.3g} ns before "
+                                       f"PHI1X rises, inside the {READ_GUARD * 1e9:g} ns guard")
 
         span = [index for index, moment in enumerate(times) if previous_end < moment <= end]
         lit = [index for index in span if light[index] > threshold]
@@ -93,7 +97,7 @@ def frames(times, wave):
         output = average(times, wave["out"], start, end) - average(times, wave["vrefout"], start, end)
         held = measure.value_at(times, hold, sample) > max(phi1x) / 2
         found.append({"sample": sample, "end": end, "hold": end - sample, "overlap": overlap, "bright": bright,
-                      "step": step, "read": output, "offset": held})
+                      "step": step, "read": output, "offset": held, "guard": release - end})
         previous_end = end
     return found
 
@@ -174,6 +178,7 @@ def figures(folder):
         "error_pct": max(pct(frame["error"]) for frame in found),
         "hold_us": max(frame["hold"] for frame in everything) * 1e6,
         "overlap_us": max(frame["overlap"] for frame in found) * 1e6,
+        "read_guard_ns": min(frame["guard"] for frame in everything) * 1e9,
         "offset_mv": offset * 1e3,
         "frame_count": len(found),
     }

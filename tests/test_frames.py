@@ -20,9 +20,10 @@ OFFSET = 0.004
 KNOWN = [(0, 0, 0.002), (6.5, 0.2, -0.79), (0, 0, -0.03), (6.5, 0.2, -0.77), (0, 0, -0.012)]
 
 
-def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, held=DARK):
+def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, held=DARK, guard=30e-9):
     """frames.txt as wrdata writes it, from breakpoints: PHI1X falls at fall, light from 0.4 to 0.7 us,
-    COL falls by the step until 0.8 us and is reset from 1.2 to 1.4 us, the strobe reads from 2.9 us.
+    COL falls by the step until 0.8 us and is reset from 1.2 to 1.4 us, the strobe reads from 2.9 us
+    until guard before PHI1X rises at the end of the row.
     HOLD is high over the first hold_frames frames, which read offset with COL held at held."""
     points = {}
 
@@ -43,8 +44,8 @@ def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, h
         at(start + ROW + EDGE, phi1x=1.8)
         at(start + 2.9e-6, read=0)
         at(start + 2.9e-6 + EDGE, read=1.8)
-        at(start + ROW - EDGE, read=1.8)
-        at(start + ROW, read=0)
+        at(start + ROW - guard - EDGE, read=1.8)
+        at(start + ROW - guard, read=0)
         at(start + 0.4e-6, light=0, col=level)
         at(start + 0.4e-6 + EDGE, light=light * 1e-9)
         at(start + 0.7e-6, light=light * 1e-9)
@@ -100,8 +101,23 @@ def test_known_frames_give_their_figures():
 
 def test_the_hold_runs_from_the_fall_of_phi1x_to_the_end_of_the_read(tmp_path):
     # PHI1X crosses half way 1 ns after its edge starts, and the strobe 1 ns before its fall ends
-    assert frames.figures(CASES / "frames_known")["hold_us"] == pytest.approx(1.998, abs=1e-9)
-    assert frames.figures(write_frames(tmp_path, fall=0.9e-6))["hold_us"] == pytest.approx(2.098, abs=1e-9)
+    assert frames.figures(CASES / "frames_known")["hold_us"] == pytest.approx(1.968, abs=1e-9)
+    assert frames.figures(write_frames(tmp_path, fall=0.9e-6))["hold_us"] == pytest.approx(2.068, abs=1e-9)
+
+
+def test_the_guard_runs_from_the_end_of_the_read_to_the_release():
+    # the strobe crosses half way 1 ns before its fall ends and PHI1X 1 ns after its rise starts
+    assert frames.figures(CASES / "frames_known")["read_guard_ns"] == pytest.approx(32.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("guard, passes", [(19e-9, True), (17e-9, False), (0, False)])
+def test_a_read_inside_the_guard_fails(tmp_path, guard, passes):
+    folder = write_frames(tmp_path, guard=guard)
+    if passes:
+        assert frames.figures(folder)["read_guard_ns"] == pytest.approx(guard * 1e9 + 2, abs=1e-6)
+        return
+    with pytest.raises(MeasureError, match="inside the 20 ns guard"):
+        frames.figures(folder)
 
 
 def test_reads_are_referred_to_the_offset_read(tmp_path):

@@ -17,7 +17,7 @@ vphi1x_trim phi1x_trim 0 pwl(0 {vdd} {t_trim_x} {vdd} {t_trim_x + edge} 0
 vphi1o_trim phi1o_trim 0 pwl(0 {vdd} {t_trim_x + 0.1u} {vdd} {t_trim_x + 0.1u + edge} 0
 + {t_trim_end} 0 {t_trim_end + edge} {vdd})
 vread_trim read_trim 0 pwl(0 0 {t_trim_end - 0.1u} 0 {t_trim_end - 0.1u + edge} {vdd}
-+ {t_trim_end - edge} {vdd} {t_trim_end} 0)
++ {t_trim_end - t_guard - edge} {vdd} {t_trim_end - t_guard} 0)
 
 * PIXEL FRAMES
 * Each control repeats a frame from t_pixel on. RST, RSTD and HOLD are each the sum of the exposure's
@@ -55,5 +55,5 @@ rphi1x phi1x_source phi1x 1k
 rphi1o phi1o_source phi1o 1k
 
 * NEXT STAGE SAMPLE
-* high while the next stage reads OUT, and drives nothing
-vread read read_trim pulse(0 {vdd} {t_pixel + t_read} {edge} {edge} {t_release - t_read - 2*edge} {t_row})
+* high while the next stage reads OUT, and drives nothing. It falls t_guard before PHI1X and PHI1O rise.
+vread read read_trim pulse(0 {vdd} {t_pixel + t_read} {edge} {edge} {t_read_end - t_read - 2*edge} {t_row})

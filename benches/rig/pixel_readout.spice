@@ -3,18 +3,19 @@
 * reset brings COL back up to the reset level, which OUT then follows down by four times the step.
 * Both resets are flushed. For t_flush RSTD is low and HOLD holds COL at the pixel's dark level, so PD and
 * COL start the soft part of the reset from the same levels whatever the pixel held. RSTD then stays at
-* VDD for t_soft before RST falls. The sample and the read each come t_delay after their own reset ends,
-* so that the droop after a reset is the same in both.
+* VDD for t_soft before RST falls. The read comes t_delay after its own reset ends and the sample
+* t_exposure after the first, t_delay unless a bench sets it, so that the droop after a reset is the same
+* in both.
 * The replica resets with the same flush and soft reset, each time ending t_lead before a hold, and XFER
 * passes its level to VHOLD until the hold's flush ends. Before the row, HOLD holds COL with SEL low while
 * the replica's first reset runs with XFER high throughout, so the row opens on a column at its dark level,
 * as it does after the row before it in the sensor.
 * The soft part sets the offset between the exposure's reset and the read's, 0.45% of full scale at ss_cold
 * for 0.4 us against 0.83% for 0.2 us. The light starts 0.2 us after RST falls, once COL has settled to 0.5 mV.
-.param light=0 t_flush=0.1u t_soft=0.4u t_delay=0.8u t_lead=0.1u
+.param light=0 t_flush=0.1u t_soft=0.4u t_delay=0.8u t_exposure=0.8u t_lead=0.1u
 .param t_init=50n t_start={t_init+t_flush+t_soft+t_lead}
 .param t_open={t_start+t_flush+t_soft} t_light={t_start+0.7u} t_dark={t_start+0.9u}
-.param t_x={t_open+t_delay} t_o={t_x+0.1u} t_rst={t_o+10n} t_step={t_rst+t_flush} t_rst_end={t_step+t_soft}
+.param t_x={t_open+t_exposure} t_o={t_x+0.1u} t_rst={t_o+10n} t_step={t_rst+t_flush} t_rst_end={t_step+t_soft}
 .param t_read={t_rst_end+t_delay} t_end={t_read+0.1u}
 .param t_replica={t_rst-t_lead-t_soft-t_flush}
 
