@@ -10,11 +10,15 @@ Rowmend dark: the trim search's read, then dark frames through the pixel
 vlight pd light 0
 ilight light vss 0
 .csparam stop_time={t_end}
+.csparam exposure={t_exposure}
 
 .control
 set num_threads=1
-save out vrefout xcolumn.col phi1x hold read i(vlight)
+save out vrefout xcolumn.col phi1x hold read i(vlight) rst pd
 tran 1n $&stop_time
 wrdata frames.txt v(out) v(vrefout) v(xcolumn.col) v(phi1x) v(hold) v(read) i(vlight)
+wrdata exposure.txt v(rst) v(pd)
+let exposure_us = $&exposure*1e6
+print exposure_us
 .endc
 .end

@@ -59,6 +59,13 @@ xprobe_cs probe_cs 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 vprobe_diode probe_diode 0 dc 1.1 ac 1
 xprobe_diode 0 probe_diode sky130_fd_pr__diode_pw2nd_05v5 area=5.29 perim=9.2
 
+* DARK CURRENT PROBE
+* An unselected pixel out of reset whose PD a source holds at the dark level, so the source carries the
+* node's whole leakage and, in the .ac, its capacitance.
+vdark_pd dark_pd 0 dc 1.3 ac 1
+vdark_col dark_col 0 0.6
+xdark_pixel dark_col 0 probe_vdd 0 dark_pd probe_vdd 0 pixel
+
 .ic v(pd)=0.9
 .csparam time_stop={t0+4100n}
 .csparam time_dark={t0+790n}
@@ -71,7 +78,7 @@ xprobe_diode 0 probe_diode sky130_fd_pr__diode_pw2nd_05v5 area=5.29 perim=9.2
 
 .control
 set num_threads=1
-save v(col) v(pd) i(vdd) i(vprobe) i(vprobe_diode)
+save v(col) v(pd) i(vdd) i(vprobe) i(vprobe_diode) i(vdark_pd)
 
 * LIGHT CALIBRATION
 * The fall is measured from the first reset level. It is affine in the light, because SEL rising onto the
@@ -82,6 +89,8 @@ let light_used = 0
 let fall_used = 0
 let light_before = 0
 let fall_before = 0
+let gain_kept = 0
+let dark_current_kept = 0
 repeat 3
   alterparam reset_width = 500n
   alterparam light = $&const.light_now
@@ -107,6 +116,7 @@ let pd_reset = v(pd)[last]
 let col_reset = v(col)[last]
 meas tran col_before find v(col) at=$&time_before
 let follower_gain = (col_reset - col_signal) / (pd_reset - pd_signal)
+let const.gain_kept = follower_gain
 meas tran idd avg i(vdd) from=$&time_window to=$&time_stop
 let outside = abs(v(col) - col_reset) gt 0.25m
 let after = time gt $&time_step
@@ -115,11 +125,29 @@ let light_na = const.light_used*1e9
 let fall = const.fall_used
 print light_na fall pd_dark pd_signal pd_pulse pd_reset col_signal col_reset col_before follower_gain idd settle
 
+* DARK CURRENT
+* The probe's PD sits at the reset level of the readout above. gmin drops to 1e-18 for this operating point,
+* because 1e-15 across each of PD's junctions would add a few fA to the kit's 14 fA at 27 C.
+alter vdark_pd dc = $&pd_reset
+option gmin=1e-18
+op
+let dark_current_fa = -i(vdark_pd)*1e15
+let const.dark_current_kept = dark_current_fa
+print dark_current_fa
+
 * CAPACITANCE OF THE COLUMN AND THE PHOTODIODE
 * The column probe carries the load cell and one pixel, so it also shows that the 1023 off rows are counted.
 ac lin 1 1meg 1meg
 let col_cap_pf = abs(imag(i(vprobe)))/(2*pi*1e6)*1e12
 let photodiode_cap_ff = abs(imag(i(vprobe_diode)))/(2*pi*1e6)*1e15
-print col_cap_pf photodiode_cap_ff
+let pd_cap_ff = abs(imag(i(vdark_pd)))/(2*pi*1e6)*1e15
+print col_cap_pf photodiode_cap_ff pd_cap_ff
+
+* DARK SIGNAL
+* The dark current over PD's capacitance, at COL through the follower, and the longest exposure whose dark
+* signal stays within 1% of full scale (2.5 mV at COL).
+let dark_rate_mv_us = const.dark_current_kept/pd_cap_ff*1e-3*const.gain_kept
+let dark_exposure_us = 2.5/dark_rate_mv_us
+print dark_rate_mv_us dark_exposure_us
 .endc
 .end

@@ -11,7 +11,9 @@ FULL_SCALE = 1.0  # V at OUT
 BRIGHT_RANGE = (0.5, 1.05)  # of full scale, for the light's own step at COL
 LIGHT_FRACTION = 0.01  # of the brightest frame's light; a frame below it is dark
 READ_GUARD = 20e-9  # s from the end of the next stage's read to the release of the amplifier
+EDGE_MARGIN = 20e-9  # s ahead of the sample, before PHI1X's edge reaches COL
 SIGNALS = ("out", "vrefout", "col", "phi1x", "hold", "read", "light")
+PIXEL_SIGNALS = ("rst", "pd")
 
 
 def crossings(times, values, level, rising):
@@ -96,7 +98,7 @@ def frames(times, wave):
             step = wave["col"][before] - measure.value_at(times, wave["col"], sample)
         output = average(times, wave["out"], start, end) - average(times, wave["vrefout"], start, end)
         held = measure.value_at(times, hold, sample) > max(phi1x) / 2
-        found.append({"sample": sample, "end": end, "hold": end - sample, "overlap": overlap, "bright": bright,
+        found.append({"sample": sample, "start": start, "end": end, "hold": end - sample, "overlap": overlap, "bright": bright,
                       "step": step, "read": output, "offset": held, "guard": release - end})
         previous_end = end
     return found
@@ -116,14 +118,40 @@ def offset_first(times, wave):
     return everything
 
 
+def dark_signal(times, wave, pixel_times, pixel_wave, frame):
+    """(COL's fall, PD's fall) over the part of a frame's exposure that its read does not see.
+
+    The exposure runs from the last fall of RST before the sample, and the read comes a delay after the
+    last fall of RST before the read window. The read's own droop over that delay cancels against the
+    sample's, so the dark signal is what falls between the end of that delay, counted from the exposure's
+    start, and the sample. It is zero when the exposure is as long as the read's delay, and negative when
+    it is shorter. Both moments are taken EDGE_MARGIN early, because PHI1X's fall kicks COL through Cs.
+    """
+    rst = pixel_wave["rst"]
+    falls = crossings(pixel_times, rst, max(rst) / 2, rising=False)
+    opened = [fall for fall in falls if fall < frame["sample"]]
+    reset = [fall for fall in falls if frame["sample"] < fall < frame["start"]]
+    if not opened or not reset:
+        raise measure.MeasureError(f"RST does not fall both before the sample at {frame['sample'] * 1e6:.4g} us "
+                                   f"and between it and the read at {frame['start'] * 1e6:.4g} us")
+    start = opened[-1] + frame["start"] - reset[-1] - EDGE_MARGIN
+    end = frame["sample"] - EDGE_MARGIN
+    column = measure.value_at(times, wave["col"], start) - measure.value_at(times, wave["col"], end)
+    diode = measure.value_at(pixel_times, pixel_wave["pd"], start) - measure.value_at(pixel_times, pixel_wave["pd"], end)
+    return column, diode
+
+
 def dark(folder):
     """The pixel's dark reads against the trim search's read, and the held COL against a dark pixel's.
 
     dark_readout_mv is the mean dark read through the pixel less the offset read, referred to COL, and
     hold_level_mv is COL at the offset read's sample, held by the hold follower, less the mean of COL at the
-    dark frames' samples.
+    dark frames' samples. The pixel's own dark signal over an exposure longer than the read's delay lowers
+    the sample, so dark_readout_slot_mv adds it back: it is the read against the trim read plus the dark
+    signal, with the dark signal taken as COL's own fall (PD's droop through the selected follower).
     """
     times, wave = waveforms(folder / "frames.txt")
+    pixel_times, pixel_wave = waveforms(folder / "exposure.txt", PIXEL_SIGNALS)
     everything = offset_first(times, wave)
     if any(frame["bright"] for frame in everything):
         raise measure.MeasureError("a frame of the dark record has light")
@@ -131,9 +159,52 @@ def dark(folder):
     read = sum(frame["read"] for frame in pixel) / len(pixel)
     column = sum(measure.value_at(times, wave["col"], frame["sample"]) for frame in pixel) / len(pixel)
     held = measure.value_at(times, wave["col"], offset["sample"])
-    return {"dark_readout_mv": (read - offset["read"]) / NOMINAL_GAIN * 1e3, "hold_level_mv": (held - column) * 1e3,
-            "offset_mv": offset["read"] / NOMINAL_GAIN * 1e3, "dark_mv": read / NOMINAL_GAIN * 1e3,
-            "held_col_v": held, "dark_col_v": column, "frame_count": len(pixel)}
+    signals = [dark_signal(times, wave, pixel_times, pixel_wave, frame) for frame in pixel]
+    column_signal = sum(column_fall for column_fall, _ in signals) / len(signals)
+    diode_signal = sum(diode_fall for _, diode_fall in signals) / len(signals)
+    readout = (read - offset["read"]) / NOMINAL_GAIN
+    return {"dark_readout_mv": readout * 1e3, "dark_readout_slot_mv": (readout + column_signal) * 1e3,
+            "dark_signal_mv": column_signal * 1e3, "pd_droop_mv": diode_signal * 1e3,
+            "hold_level_mv": (held - column) * 1e3, "offset_mv": offset["read"] / NOMINAL_GAIN * 1e3,
+            "dark_mv": read / NOMINAL_GAIN * 1e3, "held_col_v": held, "dark_col_v": column, "frame_count": len(pixel)}
+
+
+def first_row(times, wave, held):
+    """The first pixel row's read less the mean of the steady rows, two rows on, referred to COL, in V.
+
+    The record must open with the trim read and then leave the column idle for at least one row time (the
+    spacing of the pixel rows' samples) before the first pixel row, with HOLD high throughout when held and
+    low for at least one row time when not.
+    """
+    everything = offset_first(times, wave)
+    if any(frame["bright"] for frame in everything):
+        raise measure.MeasureError("a frame of the idle record has light")
+    pixel = everything[1:]
+    if len(pixel) < 3:
+        raise measure.MeasureError(f"the idle record has {len(pixel)} pixel rows, not a first row and steady rows after it")
+    row = pixel[1]["sample"] - pixel[0]["sample"]
+    idle = pixel[0]["sample"] - row
+    if idle < everything[0]["end"]:
+        raise measure.MeasureError(f"the column is idle for {(pixel[0]['sample'] - everything[0]['end']) * 1e6:.4g} us, "
+                                   f"less than a row time of {row * 1e6:.4g} us")
+    level = max(wave["hold"]) / 2
+    span = [value for moment, value in zip(times, wave["hold"]) if everything[0]["end"] <= moment <= idle]
+    if held and min(span) < level:
+        raise measure.MeasureError("HOLD falls while the column is idle")
+    if not held:
+        low = [moment for moment, value in zip(times, wave["hold"]) if everything[0]["end"] <= moment <= pixel[0]["sample"]
+               and value < level]
+        if not low or low[-1] - low[0] < row:
+            raise measure.MeasureError("HOLD is not low for a row time while the column is idle")
+    steady = [frame["read"] for frame in pixel[2:]]
+    return (pixel[0]["read"] - sum(steady) / len(steady)) / NOMINAL_GAIN
+
+
+def idle(folder):
+    """The first row after an idle column against the steady rows, with HOLD held high while idle and left low."""
+    held = first_row(*waveforms(folder / "frames.txt"), held=True)
+    unheld = first_row(*waveforms(folder / "frames_unheld.txt"), held=False)
+    return {"first_row_mv": held * 1e3, "first_row_unheld_mv": unheld * 1e3}
 
 
 def figures(folder):
@@ -190,9 +261,10 @@ def figures(folder):
 
 
 def main(argv):
-    if argv not in ([], ["dark"]):
-        raise SystemExit("usage: python3 -m rowmend.frames [dark]")
-    return report(dark if argv else figures)
+    posts = {"dark": dark, "idle": idle}
+    if argv and (len(argv) > 1 or argv[0] not in posts):
+        raise SystemExit("usage: python3 -m rowmend.frames [dark | idle]")
+    return report(posts[argv[0]] if argv else figures)
 
 
 if __name__ == "__main__":

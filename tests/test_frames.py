@@ -20,11 +20,13 @@ OFFSET = 0.004
 KNOWN = [(0, 0, 0.002), (6.5, 0.2, -0.79), (0, 0, -0.03), (6.5, 0.2, -0.77), (0, 0, -0.012)]
 
 
-def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, held=DARK, guard=30e-9):
+def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, held=DARK, guard=30e-9, idle_rows=0,
+                 hold_idle=True, name="frames.txt"):
     """frames.txt as wrdata writes it, from breakpoints: PHI1X falls at fall, light from 0.4 to 0.7 us,
     COL falls by the step until 0.8 us and is reset from 1.2 to 1.4 us, the strobe reads from 2.9 us
     until guard before PHI1X rises at the end of the row.
-    HOLD is high over the first hold_frames frames, which read offset with COL held at held."""
+    HOLD is high over the first hold_frames frames, which read offset with COL held at held, and over
+    idle_rows rows without a read after them unless hold_idle is false."""
     points = {}
 
     def at(moment, **levels):
@@ -32,10 +34,15 @@ def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, h
 
     at(0, out=VREFOUT, col=held if hold_frames else DARK, phi1x=1.8, hold=1.8 if hold_frames else 0, read=0, light=0)
     if hold_frames:
-        at(hold_frames * ROW, hold=1.8)
-        at(hold_frames * ROW + EDGE, hold=0)
-    rows = [(0, 0, offset)] * hold_frames + [(light, step, output + offset) for light, step, output in table]
-    for number, (light, step, output) in enumerate(rows):
+        held_until = (hold_frames + (idle_rows if hold_idle else 0)) * ROW
+        at(held_until, hold=1.8)
+        at(held_until + EDGE, hold=0)
+    rows = [(0, 0, offset)] * hold_frames + [None] * idle_rows
+    rows += [(light, step, output + offset) for light, step, output in table]
+    for number, row in enumerate(rows):
+        if row is None:
+            continue
+        light, step, output = row
         start = number * ROW
         level = held if number < hold_frames else DARK
         at(start + fall, phi1x=1.8)
@@ -57,7 +64,32 @@ def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, h
         at(start + ROW + EDGE, out=VREFOUT)
     at(len(rows) * ROW + 50e-9, out=VREFOUT, col=DARK, phi1x=1.8, hold=0, read=0, light=0)
 
-    (folder / "frames.txt").write_text(at_moments(points, frames.SIGNALS, {"vrefout": VREFOUT}))
+    (folder / name).write_text(at_moments(points, frames.SIGNALS, {"vrefout": VREFOUT}))
+    return folder
+
+
+def write_exposure(folder, rows, exposure=0.8e-6, fall=1e-6, droop=0.0, level=1.3):
+    """exposure.txt for rows rows of write_frames: RST ends each exposure's reset exposure before PHI1X falls
+    at fall, and the read's reset from 1.2 to 2.1 us, so the read at 2.9 us comes 0.8 us after it. PD sits at
+    level at the end of every reset and falls at droop V/s until the next one."""
+    points = {}
+
+    def at(moment, **levels):
+        points.setdefault(round(moment, 15), {}).update(levels)
+
+    at(0, rst=0, pd=level)
+    released = 0.0
+    for number in range(rows):
+        start = number * ROW
+        for rise, end in ((start + fall - exposure - 0.2e-6, start + fall - exposure), (start + 1.2e-6, start + 2.1e-6)):
+            at(rise, rst=0, pd=level - droop * (rise - released))
+            at(rise + EDGE, rst=1.8, pd=level)
+            at(end, rst=1.8, pd=level)
+            at(end + EDGE, rst=0, pd=level)
+            released = end + EDGE
+    finish = rows * ROW + 50e-9
+    at(finish, rst=0, pd=level - droop * (finish - released))
+    (folder / "exposure.txt").write_text(at_moments(points, frames.PIXEL_SIGNALS))
     return folder
 
 
@@ -141,16 +173,52 @@ def test_lag_is_judged_against_the_dark_frames_before_the_light_not_the_offset_r
 
 def test_a_dark_record_gives_the_dark_read_and_the_held_level(tmp_path):
     # two dark frames 0.8 and 1.2 mV above the offset read at OUT, COL held 3 mV below the dark level
-    figures = frames.dark(write_frames(tmp_path, [(0, 0, 0.0008), (0, 0, 0.0012)], held=DARK - 0.003))
+    figures = frames.dark(write_exposure(write_frames(tmp_path, [(0, 0, 0.0008), (0, 0, 0.0012)], held=DARK - 0.003), 3))
     assert figures["dark_readout_mv"] == pytest.approx(0.25, abs=1e-6)
     assert figures["hold_level_mv"] == pytest.approx(-3.0, abs=1e-6)
     assert figures["frame_count"] == 2
+    # an exposure as long as the read's delay leaves no dark signal to add back
+    assert figures["dark_signal_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["dark_readout_slot_mv"] == pytest.approx(0.25, abs=1e-6)
 
 
 def test_a_dark_read_below_the_offset_read_keeps_its_sign(tmp_path):
-    figures = frames.dark(write_frames(tmp_path, [(0, 0, -0.0008), (0, 0, -0.0008)], held=DARK + 0.002))
+    figures = frames.dark(write_exposure(write_frames(tmp_path, [(0, 0, -0.0008), (0, 0, -0.0008)], held=DARK + 0.002), 3))
     assert figures["dark_readout_mv"] == pytest.approx(-0.2, abs=1e-6)
     assert figures["hold_level_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("exposure, expected", [(1.05e-6, 0.25), (0.8e-6, 0.0), (0.7e-6, -0.1)])
+def test_the_droop_is_taken_over_the_exposure_beyond_the_read_delay(tmp_path, exposure, expected):
+    # PD falls 1 mV/us from every reset; the read comes 0.8 us after its own
+    folder = write_exposure(write_frames(tmp_path, [(0, 0, 0), (0, 0, 0)]), 3, exposure=exposure, droop=1e3)
+    assert frames.dark(folder)["pd_droop_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_the_dark_signal_at_col_is_added_back_to_the_read():
+    # COL falls 0.8 mV/us all along; exposure 3.8 us, read 0.8 us after its reset, so 2.4 mV, and the read
+    # 3 mV below the trim read at OUT (0.75 mV at COL) becomes 1.65 mV above it
+    times = [index * 1e-7 for index in range(101)]
+    wave = {"col": [0.6 - 800 * moment for moment in times]}
+    pixel = {"rst": [1.8 if moment < 0.4e-6 or 5.0e-6 <= moment < 5.4e-6 else 0 for moment in times],
+             "pd": [1.3 - 1000 * moment for moment in times]}
+    frame = {"sample": 4.2e-6 + 0.05e-7, "start": 6.2e-6 + 0.05e-7}
+    column, diode = frames.dark_signal(times, wave, times, pixel, frame)
+    opened = frames.crossings(times, pixel["rst"], 0.9, rising=False)[0]
+    assert column == pytest.approx(800 * (frame["sample"] - opened - 0.8e-6 - (frame["start"] - 5.4e-6 + 0.05e-6) + 0.8e-6), rel=1e-6)
+    assert diode == pytest.approx(column * 1.25, rel=1e-6)
+
+
+def test_a_dark_record_without_a_reset_before_its_read_fails():
+    times = [index * 1e-7 for index in range(101)]
+    pixel = {"rst": [1.8 if moment < 0.4e-6 else 0 for moment in times], "pd": [1.3] * len(times)}
+    with pytest.raises(MeasureError, match="RST does not fall"):
+        frames.dark_signal(times, {"col": [0.6] * len(times)}, times, pixel, {"sample": 4.2e-6, "start": 6.2e-6})
+
+
+def test_a_dark_record_without_its_exposure_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="exposure.txt is missing"):
+        frames.dark(write_frames(tmp_path, [(0, 0, 0), (0, 0, 0)]))
 
 
 @pytest.mark.parametrize("hold_frames, table, match", [
@@ -160,7 +228,7 @@ def test_a_dark_read_below_the_offset_read_keeps_its_sign(tmp_path):
 ])
 def test_a_dark_record_that_cannot_be_judged_fails(tmp_path, hold_frames, table, match):
     with pytest.raises(MeasureError, match=match):
-        frames.dark(write_frames(tmp_path, table, hold_frames=hold_frames))
+        frames.dark(write_exposure(write_frames(tmp_path, table, hold_frames=hold_frames), hold_frames + len(table)))
 
 
 def test_a_missing_dark_record_fails(tmp_path):
@@ -240,3 +308,49 @@ def test_main_prints_figures_and_refuses_a_missing_file(tmp_path, monkeypatch, c
     (tmp_path / "frames.txt").unlink()
     assert frames.main([]) == 1
     assert "frames.txt is missing" in capsys.readouterr().out
+
+
+# IDLE COLUMN
+# The first row reads 1.2 mV at OUT above the offset read, the steady rows two on 0.4 and 0.6 mV
+IDLE = [(0, 0, 0.0012), (0, 0, 0.0002), (0, 0, 0.0004), (0, 0, 0.0006)]
+
+
+def write_idle(folder, held_table=IDLE, unheld_table=IDLE, idle_rows=1, hold_idle=(True, False)):
+    write_frames(folder, held_table, idle_rows=idle_rows, hold_idle=hold_idle[0])
+    return write_frames(folder, unheld_table, idle_rows=idle_rows, hold_idle=hold_idle[1], name="frames_unheld.txt")
+
+
+def test_the_first_row_after_an_idle_column_against_the_steady_rows(tmp_path):
+    unheld = [(0, 0, -0.004), *IDLE[1:]]
+    figures = frames.idle(write_idle(tmp_path, unheld_table=unheld))
+    assert figures["first_row_mv"] == pytest.approx(0.175, abs=1e-6)
+    assert figures["first_row_unheld_mv"] == pytest.approx(-1.125, abs=1e-6)
+
+
+@pytest.mark.parametrize("hold_idle, match", [((False, False), "HOLD falls while the column is idle"),
+                                              ((True, True), "HOLD is not low for a row time")])
+def test_an_idle_record_with_the_wrong_hold_fails(tmp_path, hold_idle, match):
+    with pytest.raises(MeasureError, match=match):
+        frames.idle(write_idle(tmp_path, hold_idle=hold_idle))
+
+
+def test_an_idle_record_without_a_row_time_of_idle_column_fails(tmp_path):
+    with pytest.raises(MeasureError, match="less than a row time"):
+        frames.idle(write_idle(tmp_path, idle_rows=0))
+
+
+def test_an_idle_record_without_steady_rows_fails(tmp_path):
+    with pytest.raises(MeasureError, match="2 pixel rows"):
+        frames.idle(write_idle(tmp_path, IDLE[:2]))
+
+
+def test_an_idle_record_missing_its_unheld_run_fails(tmp_path):
+    write_idle(tmp_path)
+    (tmp_path / "frames_unheld.txt").unlink()
+    with pytest.raises(MeasureError, match="frames_unheld.txt is missing"):
+        frames.idle(tmp_path)
+
+
+def test_main_refuses_an_unknown_post():
+    with pytest.raises(SystemExit, match="usage"):
+        frames.main(["idel"])

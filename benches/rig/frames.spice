@@ -6,12 +6,14 @@
 * again so that COL rises to the reset level and OUT falls by four times the step. The pixel sees no reset
 * but these two, so whatever a frame leaves on the photodiode reaches the next one.
 .include row_timing.spice
-.param t_wait=1u t_init=0.1u t_transfer={t_init + t_replica + t_flush}
-.param t_trim_x={t_transfer + t_wait} t_trim_end={t_trim_x + 1u} t_pixel={t_trim_end + t_replica}
+.param t_wait=1u t_init=0.1u t_transfer={t_init + t_replica + t_flush} t_idle=0 hold_idle=1
+.param t_trim_x={t_transfer + t_wait} t_trim_end={t_trim_x + 1u} t_pixel={t_trim_end + t_idle + t_replica}
 .param frames=8 t_end={t_pixel + (frames - 1)*t_row + 50n}
 
-* TRIM READ
-vhold_trim hold_trim 0 pwl(0 {vdd} {t_pixel + t_flush} {vdd} {t_pixel + t_flush + edge} 0)
+* TRIM READ AND IDLE COLUMN
+* HOLD stays high after the trim read until the first flush ends, unless hold_idle drops it in between.
+vhold_trim hold_trim 0 pwl(0 {vdd} {t_trim_end} {vdd} {t_trim_end + edge} {hold_idle*vdd}
++ {t_pixel - edge} {hold_idle*vdd} {t_pixel} {vdd} {t_pixel + t_flush} {vdd} {t_pixel + t_flush + edge} 0)
 vphi1x_trim phi1x_trim 0 pwl(0 {vdd} {t_trim_x} {vdd} {t_trim_x + edge} 0
 + {t_trim_end} 0 {t_trim_end + edge} {vdd})
 vphi1o_trim phi1o_trim 0 pwl(0 {vdd} {t_trim_x + 0.1u} {vdd} {t_trim_x + 0.1u + edge} 0
