@@ -71,6 +71,18 @@ def test_worst_of(low, high, values, expected):
     assert results.worst(row, [results.Figure(value, "tt", "") for value in values]).value == expected
 
 
+@pytest.mark.parametrize("values, expected", [([0.2, -4.5, 3.0], -4.5), ([3.0, 0.2, -4.5], -4.5), ([4.5, -3.0], 4.5)])
+def test_a_row_without_a_limit_shows_its_largest_figure(values, expected):
+    row = results.Row("row", "small", "bench", "", "mV", None, None, ["tt"], False, True)
+    assert row.printed and row.limit == "none"
+    assert results.worst(row, [results.Figure(value, "tt", "") for value in values]).value == expected
+
+
+def test_a_stretch_row_with_a_limit_is_not_printed_only():
+    assert not results.Row("row", "small", "bench", "", "mV", -1.0, 1.0, ["tt"], False, True).printed
+    assert not results.Row("row", "small", "bench", "", "mV", None, None, ["tt"], False, False).printed
+
+
 def test_worst_per_corner_keeps_its_condition():
     row = results.Row("row", "small", "bench", "", "mV", -2.0, 2.0, ["tt"], False, False)
     run = results.Run("small", "", Path("."), {}, {"row": [results.Figure(0.4, "tt", "0 C"), results.Figure(-1.7, "tt", "70 C")]}, {}, {})
@@ -81,6 +93,7 @@ def test_places():
     assert results.parse_where("tt temp=70 vdd=1.9, 3sigma of 30 samples", "x") == ("tt", "70 C, 1.9 V")
     assert results.parse_where("tt sample 12", "x") == ("tt", "die 12")
     assert results.parse_where("ff_hot vdd=1.7", "x") == ("ff_hot", "1.7 V")
+    assert results.parse_where("ss_hot t_exposure=3.8u", "x") == ("ss_hot", "exposure 3.8 us")
     assert results.parse_where("ss_cold, sigma of 30 samples", "x") == ("ss_cold", "")
     with pytest.raises(results.ResultsError, match="cannot read 'nowhere'"):
         results.parse_where("tt nowhere", "x")

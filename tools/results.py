@@ -50,6 +50,14 @@ LABELS = {
     "hold_level": "held COL against a dark pixel's COL",
     "dark_readout": "dark read through the pixel against the trim search's read",
     "dark_readout_conditions": "the same at 0 and 70 C, 1.7 and 1.9 V",
+    "dark_readout_slot": "the same after a row slot's exposure (3.8 us), with the pixel's own dark signal added back",
+    "dark_signal_slot": "the pixel's own dark signal at COL over that exposure beyond 0.8 us",
+    "idle_first_row": "first row after an idle column with HOLD high, against the steady rows",
+    "idle_first_row_unheld": "the same with HOLD left low while the column is idle",
+    "pixel_dark_current": "the pixel's dark current, from the kit's leakage",
+    "dark_exposure": "longest exposure whose dark signal stays within 1% of full scale, at 70 C",
+    "other_row_drift": "an unselected pixel's PD over a slot of the selected row, beyond its own dark current",
+    "other_row_ghost": "an unselected pixel's dark read after a 20x over-exposed row against one after a dark row, of full scale",
     "residual_readout": "residual read through the pixel, |mean| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V",
     "residual_readout_stretch": "stretch: the same within 1 mV",
     "ghost_dark_5x": "dark read after a 5x over-exposed frame against the dark reads before it, of full scale",
@@ -117,6 +125,11 @@ class Row:
         if self.low is not None:
             return f"at least {self.low:g}"
         return "none"
+
+    @property
+    def printed(self):
+        """A stretch row without a limit, which signoff measures and prints only."""
+        return self.stretch and self.low is None and self.high is None
 
     def margin(self, value):
         bounds = [value - self.low] if self.low is not None else []
@@ -241,6 +254,8 @@ def parse_where(text, place):
             parts.append(f"{word[5:]} C")
         elif re.fullmatch(r"vdd=[\d.]+", word):
             parts.append(f"{word[4:]} V")
+        elif exposure := re.fullmatch(r"t_exposure=([\d.]+)u", word):
+            parts.append(f"exposure {exposure[1]} us")
         elif re.fullmatch(r"\w+=\S+", word):
             parts.append(word.replace("=", " "))
         else:
@@ -266,9 +281,12 @@ def read_statuses(path):
 
 # FIGURES
 def worst(row, figures):
-    """The figure nearest to or furthest past the row's limit; the first one on a tie."""
+    """The figure nearest to or furthest past the row's limit, or the largest in magnitude of a row without
+    one; the first one on a tie."""
     if not figures:
         raise ResultsError(f"row {row.name} has no figure to pick from")
+    if row.printed:
+        return max(figures, key=lambda figure: abs(figure.value))
     return min(figures, key=lambda figure: row.margin(figure.value))
 
 
@@ -318,6 +336,8 @@ def status(row, run):
         return "pending, not measured", pending
     if not measured:
         raise ResultsError(f"{run.folder}: row {row.name} is {words}, yet spec/values.csv holds no figure of it")
+    if row.printed:
+        return "printed, gates nothing", ""
     if row.stretch:
         return f"{base} (stretch, gates nothing)", ""
     return (f"{base}, pending", pending) if pending else (base, "")
