@@ -22,9 +22,7 @@ KNOWN = [(0, 0, 0.002), (6.5, 0.2, -0.79), (0, 0, -0.03), (6.5, 0.2, -0.77), (0,
 
 def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, held=DARK, guard=30e-9, idle_rows=0,
                  hold_idle=True, name="frames.txt"):
-    """frames.txt as wrdata writes it, from breakpoints: PHI1X falls at fall, light from 0.4 to 0.7 us,
-    COL falls by the step until 0.8 us and is reset from 1.2 to 1.4 us, the strobe reads from 2.9 us
-    until guard before PHI1X rises at the end of the row.
+    """frames.txt as wrdata writes it, from breakpoints, each row as write_row draws it.
     HOLD is high over the first hold_frames frames, which read offset with COL held at held, and over
     idle_rows rows without a read after them unless hold_idle is false."""
     points = {}
@@ -43,29 +41,36 @@ def write_frames(folder, table=KNOWN, fall=1e-6, offset=OFFSET, hold_frames=1, h
         if row is None:
             continue
         light, step, output = row
-        start = number * ROW
         level = held if number < hold_frames else DARK
-        at(start + fall, phi1x=1.8)
-        at(start + fall + EDGE, phi1x=0)
-        at(start + ROW, phi1x=0)
-        at(start + ROW + EDGE, phi1x=1.8)
-        at(start + 2.9e-6, read=0)
-        at(start + 2.9e-6 + EDGE, read=1.8)
-        at(start + ROW - guard - EDGE, read=1.8)
-        at(start + ROW - guard, read=0)
-        at(start + 0.4e-6, light=0, col=level)
-        at(start + 0.4e-6 + EDGE, light=light * 1e-9)
-        at(start + 0.7e-6, light=light * 1e-9)
-        at(start + 0.7e-6 + EDGE, light=0)
-        at(start + 0.8e-6, col=level - step)
-        at(start + 1.2e-6, col=level - step, out=VREFOUT)
-        at(start + 1.4e-6, col=level, out=VREFOUT + output)
-        at(start + ROW, out=VREFOUT + output)
-        at(start + ROW + EDGE, out=VREFOUT)
+        write_row(at, number * ROW, row, level, fall, guard)
     at(len(rows) * ROW + 50e-9, out=VREFOUT, col=DARK, phi1x=1.8, hold=0, read=0, light=0)
 
     (folder / name).write_text(at_moments(points, frames.SIGNALS, {"vrefout": VREFOUT}))
     return folder
+
+
+def write_row(at, start, row, level=DARK, fall=1e-6, guard=30e-9):
+    """One row's breakpoints from start: PHI1X falls at fall, light from 0.4 to 0.7 us, COL falls by the
+    step until 0.8 us and is reset from 1.2 to 1.4 us, the strobe reads from 2.9 us until guard before
+    PHI1X rises at the end of the row. row is (light in nA, COL step in V, OUT - VREFOUT in V)."""
+    light, step, output = row
+    at(start + fall, phi1x=1.8)
+    at(start + fall + EDGE, phi1x=0)
+    at(start + ROW, phi1x=0)
+    at(start + ROW + EDGE, phi1x=1.8)
+    at(start + 2.9e-6, read=0)
+    at(start + 2.9e-6 + EDGE, read=1.8)
+    at(start + ROW - guard - EDGE, read=1.8)
+    at(start + ROW - guard, read=0)
+    at(start + 0.4e-6, light=0, col=level)
+    at(start + 0.4e-6 + EDGE, light=light * 1e-9)
+    at(start + 0.7e-6, light=light * 1e-9)
+    at(start + 0.7e-6 + EDGE, light=0)
+    at(start + 0.8e-6, col=level - step)
+    at(start + 1.2e-6, col=level - step, out=VREFOUT)
+    at(start + 1.4e-6, col=level, out=VREFOUT + output)
+    at(start + ROW, out=VREFOUT + output)
+    at(start + ROW + EDGE, out=VREFOUT)
 
 
 def write_exposure(folder, rows, exposure=0.8e-6, fall=1e-6, droop=0.0, level=1.3):

@@ -4,12 +4,8 @@ import pytest
 
 from rowmend import two_rows
 from rowmend.measure import MeasureError
-from test_frames import at_moments
+from test_frames import DARK, EDGE, ROW, VREFOUT, at_moments, write_row
 
-ROW = 3e-6
-EDGE = 2e-9
-VREFOUT = 1.47
-DARK = 0.75
 PD = 1.3
 LEAD = 1e-6  # s of rest, with HOLD high and no row selected, before the first slot
 
@@ -23,8 +19,8 @@ IDLE_MOVES = [-10e-6, 0, 0, 20e-6, 0]
 
 def write_rows(folder, slots=SLOTS, read_moves=READ_MOVES, idle_moves=IDLE_MOVES, idle_sel1=0.0):
     """rows.txt and idle.txt as the bench writes them, from breakpoints: after LEAD, each slot selects its row for the
-    whole slot (HOLD high for none), PHI1X falls at 1 us, light from 0.4 to 0.7 us moves COL until 0.8 us,
-    the strobe reads from 2.9 us until 30 ns before the release; PD2 moves between 0.5 and 2.5 us of a slot."""
+    whole slot (HOLD high for none) and is drawn as write_row draws a row, and PD2 moves between 0.5 and
+    2.5 us of a slot."""
     points, idle_points = {}, {}
 
     def at(moment, table=points, **levels):
@@ -39,23 +35,7 @@ def write_rows(folder, slots=SLOTS, read_moves=READ_MOVES, idle_moves=IDLE_MOVES
         at(start + EDGE, hold=1.8 if row == 0 else 0, sel1=1.8 if row == 1 else 0, sel2=1.8 if row == 2 else 0)
         at(start + ROW - EDGE, hold=1.8 if row == 0 else 0, sel1=1.8 if row == 1 else 0, sel2=1.8 if row == 2 else 0)
         at(start + ROW, hold=1.8, sel1=0, sel2=0)
-        at(start + 1e-6, phi1x=1.8)
-        at(start + 1e-6 + EDGE, phi1x=0)
-        at(start + ROW, phi1x=0)
-        at(start + ROW + EDGE, phi1x=1.8)
-        at(start + 2.9e-6, read=0)
-        at(start + 2.9e-6 + EDGE, read=1.8)
-        at(start + ROW - 30e-9 - EDGE, read=1.8)
-        at(start + ROW - 30e-9, read=0)
-        at(start + 0.4e-6, light=0, col=DARK)
-        at(start + 0.4e-6 + EDGE, light=light * 1e-9)
-        at(start + 0.7e-6, light=light * 1e-9)
-        at(start + 0.7e-6 + EDGE, light=0)
-        at(start + 0.8e-6, col=DARK - step)
-        at(start + 1.2e-6, col=DARK - step, out=VREFOUT)
-        at(start + 1.4e-6, col=DARK, out=VREFOUT + output)
-        at(start + ROW, out=VREFOUT + output)
-        at(start + ROW + EDGE, out=VREFOUT)
+        write_row(at, start, (light, step, output))
         at(start + 0.5e-6, pd2=level)
         at(start + 0.5e-6, idle_points, pd2=idle_level)
         level, idle_level = level + read_moves[number], idle_level + idle_moves[number]
