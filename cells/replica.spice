@@ -11,8 +11,8 @@ xphotodiode VSS COPIES sky130_fd_pr__diode_pw2nd_05v5 area=1354.24 perim=2355.2
 xfollower VDD COPIES VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=256 mult=256
 
 * TRANSFER
-* Like the pixel's photodiode, the copies droop after their reset (0.25 mV/us at tt, 0.66 mV/us at ff_hot),
-* which a COL held through a whole trim read would follow. After each reset XFER joins the copies
+* Like the pixel's photodiode, the copies droop after their reset through the kit's junction leakage, about
+* 0.2 mV/us at 70 C, which a COL held through a long hold would follow. After each reset XFER joins the copies
 * to a hold capacitor on VHOLD until the hold has drawn its charge, and VHOLD then keeps that level while the
 * copies droop and reset again. XFER must stay high through the first reset after power-up, so that the
 * hold capacitor starts at the copies' level.
