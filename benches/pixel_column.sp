@@ -1,5 +1,5 @@
 pixel and column load readout
-.param reset_width=500n flush_width=100n light=1.6n t0=600n
+.param reset_width=500n flush_width=100n light=1.6n t0=600n clamp_on=1 clamp_drop=0.8
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -8,7 +8,8 @@ xbias iref vbn vbns 0 bias
 
 * CONTROLS
 * Two flushed resets of the same width, the first one before integration and the second one after the signal
-* sample. Each opens with RSTD low and HOLD holding COL at the replica's level for flush_width. The replica
+* sample. Each opens with RSTD low for flush_width while HOLD holds COL at the replica's level. HOLD is high
+* until SEL rises, as whenever no row is selected. The replica
 * resets from power-up with XFER high until the first flush ends, and again before the second hold.
 vrst rst_drive 0 pwl(0 0 {t0+50n} 0 {t0+51n} {vdd} {t0+51n+reset_width} {vdd} {t0+52n+reset_width} 0
 + {t0+2400n} 0 {t0+2401n} {vdd} {t0+2401n+reset_width} {vdd} {t0+2402n+reset_width} 0)
@@ -16,7 +17,7 @@ rrst rst_drive rst 1k
 vrstd rstd_drive 0 pwl(0 {vdd} {t0+50n} {vdd} {t0+51n} 0 {t0+51n+flush_width} 0 {t0+52n+flush_width} {vdd}
 + {t0+2400n} {vdd} {t0+2401n} 0 {t0+2401n+flush_width} 0 {t0+2402n+flush_width} {vdd})
 rrstd rstd_drive rstd 1k
-vhold hold_drive 0 pwl(0 0 {t0+50n} 0 {t0+51n} {vdd} {t0+51n+flush_width} {vdd} {t0+52n+flush_width} 0
+vhold hold_drive 0 pwl(0 {vdd} {t0+1900n} {vdd} {t0+1901n} 0
 + {t0+2400n} 0 {t0+2401n} {vdd} {t0+2401n+flush_width} {vdd} {t0+2402n+flush_width} 0)
 rhold hold_drive hold 1k
 
@@ -30,6 +31,10 @@ vxfer xfer_drive 0 pwl(0 {vdd} {t0+51n+flush_width} {vdd} {t0+53n+flush_width} 0
 + {t0+2305n} 0 {t0+2307n} {vdd} {t0+2401n+flush_width} {vdd} {t0+2403n+flush_width} 0)
 rxfer xfer_drive xfer 1k
 xreplica vhold rstr rstdr xfer vdd 0 replica
+
+* COLUMN CLAMP LEVEL
+* The bench stands in for the sensor's edge, which makes VCLAMP from the buffered VHOLD.
+bclamp vclamp 0 v = {clamp_on}*(v(vhold) - {clamp_drop})
 vsel sel_drive 0 pwl(0 0 {t0+1900n} 0 {t0+1901n} {vdd})
 rsel sel_drive sel 1k
 
@@ -38,7 +43,7 @@ ilight pd 0 pulse(0 {light} {t0+800n} 1n 1n 1u 10u)
 
 * PIXEL AND COLUMN
 xpixel col rst rstd sel pd vdd 0 pixel
-xload col vbns hold vhold vdd 0 colload
+xload col vbns hold vhold vclamp vdd 0 colload
 
 * AMPLIFIER INPUT
 * the resistor stands in for the closed loop's impedance at X, about (C_next + Cf)/(gm1 Cf)
@@ -48,7 +53,7 @@ vref vref 0 0.635
 
 * COLUMN CAPACITANCE PROBE
 vprobe probe_col 0 dc 0.45 ac 1
-xprobe_load probe_col vbns 0 vhold vdd 0 colload
+xprobe_load probe_col vbns 0 vhold vclamp vdd 0 colload
 xprobe_pixel probe_col 0 probe_vdd 0 probe_pd probe_vdd 0 pixel
 vprobe_pd probe_pd 0 1.1
 vprobe_vdd probe_vdd 0 {vdd}
@@ -90,6 +95,9 @@ let fall_used = 0
 let light_before = 0
 let fall_before = 0
 let gain_kept = 0
+let col_fall_kept = 0
+let col_clamped = 0
+let col_top_fall = 0
 let dark_current_kept = 0
 repeat 3
   alterparam reset_width = 500n
@@ -117,6 +125,7 @@ let col_reset = v(col)[last]
 meas tran col_before find v(col) at=$&time_before
 let follower_gain = (col_reset - col_signal) / (pd_reset - pd_signal)
 let const.gain_kept = follower_gain
+let const.col_fall_kept = col_reset - col_signal
 meas tran idd avg i(vdd) from=$&time_window to=$&time_stop
 let outside = abs(v(col) - col_reset) gt 0.25m
 let after = time gt $&time_step
@@ -149,5 +158,27 @@ print col_cap_pf photodiode_cap_ff pd_cap_ff
 let dark_rate_mv_us = const.dark_current_kept/pd_cap_ff*1e-3*const.gain_kept
 let dark_exposure_us = 2.5/dark_rate_mv_us
 print dark_rate_mv_us dark_exposure_us
+
+* LOW CLAMP AT THE TOP OF THE RANGE
+* A read whose COL falls at least 1.05 times full scale, with the clamp as built and again with VCLAMP at
+* VSS. The light comes from the calibration's last secant at the follower's gain and aims at 1.12 times, so
+* the fall is printed as well.
+option gmin=1e-15
+let fall_top = 0.28 / const.gain_kept
+let light_top = const.light_used + (fall_top - const.fall_used) * (const.light_used - const.light_before) / (const.fall_used - const.fall_before)
+alterparam light = $&light_top
+alterparam clamp_on = 1
+reset
+tran 1n $&time_stop 0 1n
+meas tran col_top_clamped find v(col) at=$&time_signal
+let const.col_clamped = col_top_clamped
+let const.col_top_fall = v(col)[length(time) - 1] - col_top_clamped
+alterparam clamp_on = 0
+reset
+tran 1n $&time_stop 0 1n
+meas tran col_top_free find v(col) at=$&time_signal
+let clamp_pull_mv = (const.col_clamped - col_top_free)*1e3
+let col_top_fall_mv = const.col_top_fall*1e3
+print col_top_fall_mv clamp_pull_mv
 .endc
 .end

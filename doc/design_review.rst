@@ -14,10 +14,15 @@ with schematic probes that lumped the other 1023 columns (cases 37 to 39), and c
 first search read was run on them. The offset cancellation that replaced the fixed DAC units was reviewed
 once before it was built, with probes on the scratch cells of its attempt (cases 41 to 44). The row timing
 that the over-exposure bench showed to be needed (case 45) was reviewed once before it was built, with probes
-of the step bench (cases 46 and 47). The table keeps every finding with its fix and the bench or test that
+of the step bench (cases 46 and 47). The column with one dark level was reviewed again with probes on
+single benches (cases 48 to 50), and a probe put a second row on the column (case 56). Cases 51 to 55 belong
+to the column ADC, which is not built yet, and are answered with it. The two-row bench found case 57, and
+the low clamp that answers it was reviewed once before it was built, with probes on scratch copies of the
+column (cases 58 and 59). The table keeps every finding with its fix and the bench or test that
 covers it. Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 47
 come from the schematic pixel and amplifier on the extracted core, but for the probes of cases 37 to 39 and
-41 to 44, which are schematic throughout.
+41 to 44, which are schematic throughout. Cases 1 to 47 were simulated with ngspice's default gmin of
+1e-12 S and cases 48 onwards with 1e-15 S (doc/failures/simulator-leakage.md).
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +232,7 @@ come from the schematic pixel and amplifier on the extracted core, but for the p
      - The replica droops after its reset, as the pixel's photodiode does, through the reset devices' junctions (0.25 mV/us at tt, 0.66 mV/us at ff_hot), and a COL held through a search read followed it by 0.6 mV at ff_hot between the sample and the read.
      - major
      - XFER joins the replica to a hold capacitor on VHOLD after each reset until the hold has drawn its charge, and VHOLD then keeps that level. The search read's COL now moves 0.003 mV at tt and 0.004 mV at ff_hot between the sample and the read.
-     - dark bench, row dark_readout at every corner; doc/failures/replica-droop.md
+     - dark bench, row dark_readout at every corner; doc/failures/replica-droop.md. At 27 C most of the droop was the simulator's gmin (case 48).
    * - 41
      - Review of the offset cancellation by CC before it was built: CC's charge reaches OUT as CC dV / Cf', while the OTA's input offset reaches it multiplied by (Cs + Cf' + Cp) / Cf', so the two cancel at one Cs only. At x8 the x4 code would leave about -2.1 mV at COL (probe with Cs at nine units).
      - major
@@ -263,3 +268,38 @@ come from the schematic pixel and amplifier on the extracted core, but for the p
      - minor
      - The step bench runs a dark row as well, and the gain is the bright row's OUT less the dark row's at the record's end, over COL's rise in the bright row less that in the dark one.
      - step bench, rows gain and gain_fast_low_supply; tests/test_post_step.py
+   * - 48
+     - Review of the column with one dark level: a dark read with an exposure longer than the testbenches' 0.8 us read dark as light, -0.52 mV at COL for 3 us and -275 mV for 1 ms at tt. At 27 C almost all of it was ngspice's default gmin, 1 pS across every junction (1.3 pA at the reset device's source, where the kit's own leakage is 0.7 fA). At 70 C the kit's photodiode leaks about 1.4 pA for real.
+     - major
+     - gmin is 1e-15 in every configuration, the exposure is a parameter of the pixel rigs, and the datasheet states the pixel's dark current at 27 and 70 C and the longest exposure that keeps the dark signal within 1% of full scale at 70 C. XFER and the hold capacitor were kept (doc/failures/simulator-leakage.md).
+     - dark bench, row dark_readout_slot (3.8 us exposure) at every corner with dark_signal_slot printed; pixel_column bench, printed rows pixel_dark_current and dark_exposure
+   * - 49
+     - The same review: the first row after an idle column read 4.8 mV high at COL at tt, because with SEL and HOLD low the sinks pull COL to 0 V and the exposure's reset then ends high. The datasheet asked for HOLD only in the flushes and the search.
+     - major
+     - HOLD is high whenever no row is selected (power-up, blanking, after the search), in the datasheet's HOLD pin row and its row timing.
+     - idle bench, row idle_first_row at every corner, with idle_first_row_unheld printed (4.55 mV at tt)
+   * - 50
+     - The same review: the next stage's read ended exactly when PHI1X and PHI1O rise, and a sampling edge 2 ns late read OUT 297 mV off.
+     - major
+     - The read ends 20 ns before the release (t_guard). The rigs' strobes and the readout bench's measures stop there, the frames reader fails a read inside the guard, and the datasheet states the guard. The step bench takes its gain at the end of its record with no release, so the guard does not apply to it.
+     - frames, dark, idle, overexposure, two-row and readout benches; tests/test_frames.py
+   * - 56
+     - Probe of two rows on one column: with RSTD shared between rows, each flush of the selected row drains every other row's photodiode through its off reset device, 0.081 mV a slot at 70 C beyond the pixel's own leakage, or 83 mV over a frame of 1024 slots.
+     - major
+     - RSTD is a row line, stated in the datasheet's RSTD pin row.
+     - two-row bench, rows other_row_drift and other_row_ghost at every corner
+   * - 57
+     - The two-row bench: an over-exposed read pulls COL to VSS, where the unselected row's select device, its gate at VSS, reaches the edge of conduction. Its channel charge moved that row's follower source by -0.25 mV and PD by 0.028 mV in the slot at ff_hot, against 0.01 mV. A longer select device did not help.
+     - major
+     - A low clamp in the column load, an lvt nfet from VDD with its gate on VCLAMP, stops COL near 0.08 V at ff_hot (doc/failures/other-row-drift.md).
+     - two-row bench, row other_row_drift at every corner
+   * - 58
+     - Review of the low clamp before it was built: with its gate on a fixed 0.7 V the clamp does not follow the dark level, and it pulled a full-scale read by 0.79 mV at COL at ss_cold (0.3% of full scale), which no row referred to COL's own step would see.
+     - minor
+     - VCLAMP sits 0.8 V below VHOLD, so the clamp, the follower's kind of device, follows the dark level. The testbenches take it from an ideal source until the VHOLD buffer is built.
+     - pixel_column bench, rows clamp_pull and clamp_read_range at every corner
+   * - 59
+     - The same review: the change missed two places that place the column load, the model's amplifier deck and the pixel_column bench, and the clamp had no junctions.
+     - minor
+     - Both place VCLAMP, and the clamp has the pixel's junction areas.
+     - model_parameters, model and pixel_column benches

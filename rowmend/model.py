@@ -188,7 +188,7 @@ def amplifier_deck(header, netlist, members, step=0.0):
     """
     lines = [f"Rowmend model: amplifier dark level, pair step {step * 1e3:g} mV", header.rstrip("\n"), f'.include "{netlist}"']
     lines += [readout.inlined(RIG / name).rstrip("\n") for name in AMPLIFIER_RIG]
-    lines += ["xbias iref vbn vbns vss bias", "xload col vbns hold vhold vdd vss colload",
+    lines += ["xbias iref vbn vbns vss bias", "xload col vbns hold vhold vclamp vdd vss colload",
               "xamp col out vref vrefout phi1x phi1o vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss scamp",
               readout.inlined(spice.ROOT / "cells" / "scamp.spice").rstrip("\n"),
               ".param code=0", ".control", "set num_threads=1"]

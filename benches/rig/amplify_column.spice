@@ -3,7 +3,7 @@
 * COLUMN BY BLOCKS
 * The bench places the core itself, so that the loop bench can break OUT between the core and scnet.
 xpixel col rst rstd sel pd vdd vss pixel
-xload col vbns hold vhold vdd vss colload
+xload col vbns hold vhold vclamp vdd vss colload
 xbias iref vbn vbns vss bias
 xnet col x out diode vref vrefout phi1x phi1o vdd vss scnet
 .include ../../cells/scamp.spice

@@ -18,7 +18,7 @@
 * row's drain to them.
 xpixel1 col rst1 rstd1 sel1 pd1 vdd vss pixel
 xpixel2 col rst2 rstd2 sel2 pd2 vdd vss pixel
-xload col vbns hold vhold vdd vss colload
+xload col vbns hold vhold vclamp vdd vss colload
 xbias iref vbn vbns vss bias
 xamp col out vref vrefout phi1x phi1o vbn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss scamp
 .include ../../cells/scamp.spice
