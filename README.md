@@ -11,7 +11,7 @@ to 1.9 V over 0 to 70 C.
  RSTD RST          SEL            HOLD  VHOLD<--[replica dark pixel]<-- RSTR RSTDR XFER
   |    |            |               |     |
  [MRST]--PD--[MSF]--[MSEL]--COL--+--[MSEL copy]--[MSF copy]--VDD
-  lvt    |    lvt                |
+  lvt    |    lvt                +--[low clamp]--VDD, gate VCLAMP = VHOLD - 0.8 V
      photodiode             1023 rows, 2 pF of wire, [sinks 4 uA on VBNS]
      (about 5 fF)                |
                                  |      PHI1X                      PHI1O
@@ -48,6 +48,19 @@ temperature and supply, so the trim range serves mismatch and the trimmed level 
 because switching the DAC groups disturbs the bias for about that long. The column sinks have a bias line
 of their own, so an over-exposed column that drops them into triode kicks neither the OTA's tail nor the
 DAC.
+
+A sensor drives the column with three rules of its own. HOLD must be high whenever no row is selected
+(from power-up, in blanking and after the search), so that the first row after an idle column reads as a
+steady one. RST, RSTD and SEL are row lines, because a reset drain shared between rows would drain every
+unselected photodiode at each flush. The next stage's read of OUT must end at least 20 ns before PHI1X and
+PHI1O rise, because OUT leaves its level as soon as SO closes. A low clamp in the column load keeps an
+over-exposed COL near 0.08 V instead of VSS, because at VSS the unselected rows' select devices reach the
+edge of conduction and move their photodiodes. A row's exposure can be longer than the
+testbenches' 0.8 us, and the pixel then adds its own dark signal, 14.8 fA of dark current at 27 C and
+1.50 pA at 70 C at tt, so an exposure of at most 14.2 us keeps the dark signal within 1% of full scale at
+70 C (`signoff sim signoff/rowmend.toml pixel_column --corner tt`, schematic pixel on the kit's models).
+Every run simulates with gmin at 1e-15 S, because ngspice's default of 1e-12 S across a junction leaked far
+more than the kit's own junctions at 27 C (doc/failures/simulator-leakage.md).
 
 The OTA and the trim DAC are drawn as one core by layout/core.py (43.2 by 215.5 um), checked in KLayout,
 Magic and netgen, and extracted. Every row below simulates that extracted core with the other cells as
@@ -185,7 +198,7 @@ The project needs these tools where the machine has them:
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: pixel, colload, bias, core, scamp, column |
+| cells/ | one hand-written SPICE subcircuit a block: pixel, replica, colload, bias, core, scamp, column |
 | layout/ | core.py, the gdstk script that draws the core (build/gds/core.gds, never committed) |
 | rtl/ | trim_ctrl.sv, the column's trim register |
 | flow/ | the trim register's configuration, constraints and timing script for the stock OpenROAD flow |

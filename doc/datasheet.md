@@ -4,7 +4,7 @@ Rowmend reads one column of a SKY130 image sensor. A 3T pixel drives the column 
 sink loads it, and a switched-capacitor amplifier with a gain of four reads each row signal first, then
 reset. A hold follower, a copy of the pixel's follower and select device, holds COL at the pixel's own
 dark level during every flush and the trim search. Its gate line VHOLD comes from a replica dark pixel,
-one for the sensor. The amplifier is a long-channel 5T OTA with a low-threshold input pair. Its offset reaches OUT
+one for the sensor, and a low clamp keeps an over-exposed COL off VSS. The amplifier is a long-channel 5T OTA with a low-threshold input pair. Its offset reaches OUT
 multiplied by about 6.9, and a 6-bit sign-magnitude current DAC in the OTA's load mirror removes it at
 production test. The code is held in a small serial register, trim_ctrl. Every level below is referred
 to COL unless it names OUT.
@@ -25,12 +25,13 @@ takes from the diode node when PHI1O falls, so it is cancelled at every temperat
 | VREFOUT | reference input | VDD - 0.278 V, never above VDD | reset and dark level of OUT |
 | IREF | bias input | 2 uA into the pin | reference current of the column's bias diode, which sets the sink (through its own filtered line VBNS), the OTA tail and the DAC units (through VBN) |
 | VHOLD | reference input | the replica's reset level, about 1.18 V (ss_cold) to 1.48 V (ff_hot) | gate of the hold follower, from the replica dark pixel |
+| VCLAMP | reference input | VHOLD - 0.8 V | gate of the column's low clamp, which stops an over-exposed COL near 0.08 V at ff_hot. It draws no current, and it must come from the sensor's edge with VHOLD's buffer so that it follows the dark level |
 | RST | control input | VSS or VDD | pixel reset gate |
-| RSTD | control input | VSS or VDD | pixel reset drain, low during the flush and at VDD otherwise |
+| RSTD | control input | VSS or VDD | pixel reset drain, a row line like RST, low during the row's flush and at VDD otherwise |
 | SEL | control input | VSS or VDD | row select, high while the pixel drives COL |
 | PHI1X | control input | VSS or VDD | holds X at VREF while high |
 | PHI1O | control input | VSS or VDD | holds OUT at VREFOUT while high |
-| HOLD | control input | VSS or VDD | holds COL at the dark level through the hold follower while high, for the flush of every reset and for the trim search's dark reads |
+| HOLD | control input | VSS or VDD | holds COL at the dark level through the hold follower while high. It must be high for the flush of every reset, for the trim search's dark reads and whenever no row is selected (from power-up, in blanking and after the search) |
 | TRIM5 | static input | VSS or VDD | trim sign (code[5]), high raises OUT |
 | TRIM4 | static input | VSS or VDD | trim magnitude bit 4 (code[4]), 16 DAC units |
 | TRIM3 | static input | VSS or VDD | trim magnitude bit 3 (code[3]), 8 units |
@@ -75,7 +76,8 @@ array needs a buffer for VHOLD at the sensor's edge, which is not built yet.
 | VREFOUT | VDD - 0.278 V, at most VDD at every moment, power-up included |
 | IREF | 2 uA |
 | control edges | 2 ns, through a 1 kohm source, as in every testbench |
-| next stage | 0.5 pF on OUT, reading it from 2.71 to 2.81 us of the row |
+| next stage | 0.5 pF on OUT, reading it from 2.71 to 2.79 us of the row |
+| read guard | the next stage's read ends at least 20 ns before PHI1X and PHI1O rise |
 | VHOLD | from the replica, refreshed before every hold |
 | row time | 3 us |
 | trim load | 100 ns clock period, six bits MSB first, then 3 us before the first dark read |
@@ -105,17 +107,69 @@ Times are from the start of the row's slot. SEL is high for the whole row.
 | 1.41 | the read's flushed reset, with the same timing as at 0 |
 | 1.91 | RST falls, COL is back at its reset level and OUT moves to VREFOUT - 4 dV |
 | 2.4 | the replica's reset for the next row's exposure |
-| 2.71 to 2.81 | the next stage reads OUT, 0.8 us after RST fell |
+| 2.71 to 2.79 | the next stage reads OUT, from 0.8 us after RST fell until 20 ns before the release |
 | 2.81 | PHI1X and PHI1O rise |
+| 3.0 | the next row's flush |
 
-The amplifier holds a row only from the fall of PHI1X to the end of the read (1.51 us), so other rows can
+The amplifier holds a row only from the fall of PHI1X to the end of the read (1.49 us), so other rows can
 expose while it serves this one. Both resets of a row must use exactly this timing, because the exposure
 and the read must start from the same reset level, and the sample and the read must come equally late
-after their resets, because the photodiode droops after a reset by 0.25 mV/us at tt and 0.66 mV/us at
-ff_hot. The amplifier is reset 0.19 us before the next row's flush, because after an over-exposed read X
+after their resets, because PD keeps moving after a reset, first as the soft reset settles and then by the
+photodiode's dark current. The amplifier is reset 0.19 us before the next row's flush, because after an over-exposed read X
 sits about 135 mV from VREF, and resetting it during the flush would couple into the held column and leave
 a ghost in the next row. OUT leaves its range while COL is held during the read's flush, and its recovery is
 counted in the settling time, which runs from 1.41 us.
+
+The next stage's read must end at least 20 ns before PHI1X and PHI1O rise, because OUT leaves its level as
+soon as SO closes. A sampling edge 2 ns late read OUT 297 mV off at tt in a probe (case 50 of
+doc/design_review.rst). Every testbench's strobe and read measure end 20 ns before the release.
+
+Every row's exposure runs from the fall of its first reset's RST to PHI1X falling, 0.8 us in the table
+above. A sensor exposes each row for about a row slot or longer, while the column reads the other rows,
+and the exposure can be set by moving the first reset earlier. The read is then
+still taken 0.8 us after its own reset, so only the pixel's own dark signal over the longer exposure is
+added to the read (section Dark current below).
+
+### Idle column and other rows
+
+HOLD must be high whenever no row is selected, so that COL stays at the dark level while the column is
+idle and the first row after it reads as a steady one. The amplifier and the replica keep their timing
+through idle rows. The project's idle testbench holds the column for one row time with SEL low before
+the first row. With HOLD left low instead, COL has no driver between rows and the sinks pull it towards
+VSS, and the first row then read 4.55 mV at COL off a steady row at tt (`signoff sim signoff/rowmend.toml idle --corner tt`, extracted core
+with schematic cells, printed row idle_first_row_unheld).
+
+RST, RSTD and SEL are row lines, and rows must not share RSTD. A probe (case 56) joined a second, unselected dark
+pixel's reset drain to the selected row's RSTD, and every flush of the selected row drained it through its
+off reset device by 0.081 mV at 70 C beyond its own dark current, 83 mV over a frame of 1024 rows. With
+its own row lines, the two-row testbench's second pixel moves by at most 0.01 mV a slot while another row is
+read (row other_row_drift), and its dark read after a 20 times over-exposed read of the other row stays
+within 0.1% of full scale of its dark read after a dark row (row other_row_ghost).
+
+The low clamp serves the other rows as well. An over-exposed read would pull COL to VSS, where every
+unselected row's select device, its gate at VSS, comes to the edge of conduction. Its channel charge then
+moves that row's follower source and, through the follower's gate, PD, by 0.028 mV in the over-exposed slot
+at ff_hot without the clamp. The clamp stops COL near 0.08 V there, and it is the follower's kind of device
+with its gate 0.8 V below VHOLD, so at every corner it leaves a read at 1.05 times full scale within 0.25 mV
+at COL (row clamp_pull). The testbenches make VCLAMP from VHOLD with an ideal source, where the sensor's
+edge must make it from the VHOLD buffer, which is not built yet (doc/failures/other-row-drift.md).
+
+### Dark current
+
+The photodiode is the kit's pw2nd diode, and its junction and the reset device's source junction set the
+pixel's dark current. The figures below are from the kit's models at tt, through the schematic pixel,
+by `signoff sim signoff/rowmend.toml pixel_column --corner tt` (rows pixel_dark_current and dark_exposure).
+
+| quantity | 27 C | 70 C |
+|---|---|---|
+| dark current out of PD at its reset level | 14.8 fA | 1.50 pA |
+| capacitance on PD | 7.23 fF | 7.29 fF |
+| dark signal at COL, through the follower's gain of 0.85 | 0.0018 mV/us | 0.176 mV/us |
+| longest exposure with a dark signal within 1% of full scale (2.5 mV at COL) | 1.4 ms | 14.2 us |
+
+The dark signal belongs to the pixel, not to the column's offset. At a 3.8 us exposure it adds up to about
+0.6 mV at COL at 70 C (ff_hot, printed row dark_signal_slot). The row dark_readout_slot takes it back out of
+the dark read after that exposure and holds the rest within 0.2 mV of the trim search's read.
 
 ## Production trim
 
