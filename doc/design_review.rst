@@ -277,7 +277,7 @@ come from the schematic pixel and amplifier on the extracted core, but for the p
      - The same review: the first row after an idle column read 4.8 mV high at COL at tt, because with SEL and HOLD low the sinks pull COL to 0 V and the exposure's reset then ends high. The datasheet asked for HOLD only in the flushes and the search.
      - major
      - HOLD is high whenever no row is selected (power-up, blanking, after the search), in the datasheet's HOLD pin row and its row timing.
-     - idle bench, row idle_first_row at every corner, with idle_first_row_unheld printed (4.55 mV at tt)
+     - idle bench, row idle_first_row at every corner, with idle_first_row_unheld printed (4.39 mV at tt)
    * - 50
      - The same review: the next stage's read ended exactly when PHI1X and PHI1O rise, and a sampling edge 2 ns late read OUT 297 mV off.
      - major

@@ -54,6 +54,8 @@ LABELS = {
     "dark_signal_slot": "the pixel's own dark signal at COL over that exposure beyond 0.8 us",
     "idle_first_row": "first row after an idle column with HOLD high, against the steady rows",
     "idle_first_row_unheld": "the same with HOLD left low while the column is idle",
+    "clamp_pull": "the low clamp's pull on COL at a read of 1.05 times full scale",
+    "clamp_read_range": "COL's fall in that read",
     "pixel_dark_current": "the pixel's dark current, from the kit's leakage",
     "dark_exposure": "longest exposure whose dark signal stays within 1% of full scale, at 70 C",
     "other_row_drift": "an unselected pixel's PD over a slot of the selected row, beyond its own dark current",

@@ -57,8 +57,8 @@ PHI1O rise, because OUT leaves its level as soon as SO closes. A low clamp in th
 over-exposed COL near 0.08 V instead of VSS, because at VSS the unselected rows' select devices reach the
 edge of conduction and move their photodiodes. A row's exposure can be longer than the
 testbenches' 0.8 us, and the pixel then adds its own dark signal, 14.8 fA of dark current at 27 C and
-1.50 pA at 70 C at tt, so an exposure of at most 14.2 us keeps the dark signal within 1% of full scale at
-70 C (`signoff sim signoff/rowmend.toml pixel_column --corner tt`, schematic pixel on the kit's models).
+1.50 pA at 70 C at tt, so an exposure of at most 14.8 us keeps the dark signal within 1% of full scale at
+70 C (12.7 us at ff_hot), from the pixel_column bench of the sign-off run below on the schematic pixel.
 Every run simulates with gmin at 1e-15 S, because ngspice's default of 1e-12 S across a junction leaked far
 more than the kit's own junctions at 27 C (doc/failures/simulator-leakage.md).
 
@@ -76,24 +76,24 @@ without mismatch. Noise is an estimate from .noise. The model row holds the Pyth
 against the transistors of each die. The tables are written by `make docs` from the run named above each.
 
 <!-- results: written by tools/results.py -->
-Made at commit 1bd0269 by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
+Made at commit 514caee on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from |
 |---|---|---|---|---|---|---|---|
-| offset sigma before trim, 30 dies (mV) | at most 3 | 1.387 | 1.384 | 1.361 | 1.398 | met | extracted core with schematic cells |
+| offset sigma before trim, 30 dies (mV) | at most 3 | 1.342 | 1.338 | 1.32 | 1.355 | met | extracted core with schematic cells |
 | trim range up (mV) | at least 9 | 14.25 | 12.23 | 13.14 | 16.85 | met | extracted core with schematic cells |
 | trim range down (mV) | at least 9 | 14.94 | 12.84 | 13.7 | 17.71 | met | extracted core with schematic cells |
-| largest trim step (mV) | at most 0.8 | 0.4875 | 0.42 | 0.4467 | 0.5777 | met | extracted core with schematic cells |
-| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 0.7914 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
-| stretch: the same within 1 mV (mV) | within 1 | 0.7914 (70 C, 1.9 V) | – | – | – | met (stretch, gates nothing) | extracted core with schematic cells |
-| gain | 3.88 to 4.12 | 4.029 | 4.048 | 4.038 | 3.995 | met | extracted core with schematic cells |
-| settling of the step to 0.1% (us) | at most 1 | 0.8095 | 0.7901 | 0.7905 | 0.8345 | met | extracted core with schematic cells |
-| noise at COL, rms, from .noise (uV) | at most 500 | 217.9 | 204 | 263.6 | 286.7 | met | extracted core with schematic cells |
+| largest trim step (mV) | at most 0.8 | 0.4873 | 0.42 | 0.4467 | 0.5775 | met | extracted core with schematic cells |
+| trimmed residual, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 0.7572 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells |
+| stretch: the same within 1 mV (mV) | within 1 | 0.7572 (70 C, 1.9 V) | – | – | – | met (stretch, gates nothing) | extracted core with schematic cells |
+| gain | 3.88 to 4.12 | 4.029 | 4.048 | 4.038 | 3.994 | met | extracted core with schematic cells |
+| settling of the step to 0.1% (us) | at most 1 | 0.8095 | 0.7915 | 0.7925 | 0.8345 | met | extracted core with schematic cells |
+| noise at COL, rms, from .noise (uV) | at most 500 | 218 | 204 | 263.6 | 286.7 | met | extracted core with schematic cells |
 | supply current (uA) | at most 40 | 16.81 | – | – | – | met | extracted core with schematic cells |
-| whole column after the trim search, dark read (mV) | within 0.8 | 0.01385 | – | – | – | met | extracted core with schematic cells |
-| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.6388 | 0.8756 | 0.8018 | 0.07378 | met | extracted core with schematic cells |
+| whole column after the trim search, dark read (mV) | within 0.8 | 0.01429 | – | – | – | met | extracted core with schematic cells |
+| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.6333 | 0.8729 | 0.7983 | 0.08242 | met | extracted core with schematic cells |
 | phase margin (deg) | at least 60 | 85.58 | 87.25 | 87.36 | 84.7 | met | extracted core with schematic cells |
-| model against transistors, each die's offset (mV) | at most 0.3 | 0.06556 (die 4) | – | – | – | met | model against the extracted core with schematic cells |
+| model against transistors, each die's offset (mV) | at most 0.3 | 0.0613 (die 13) | – | – | – | met | model against the extracted core with schematic cells |
 | trim logic: failed checks in its bench | at most 0 | 0 | – | – | – | met | RTL in Icarus |
 | trim logic: unknown outputs after reset | at most 0 | 0 | – | – | – | met | RTL in Icarus |
 | trim logic: setup slack after the flow (ns) | at least 0 | 5.852 | – | – | – | met | the stock OpenROAD flow |
@@ -112,35 +112,45 @@ is redrawn, and a 30-die sigma is itself uncertain by about 13%. The project's o
 same runs:
 
 <!-- own results: written by tools/results.py -->
-Made at commit 1bd0269 by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
+Made at commit 514caee on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| COL at the .noise operating point against the readout (mV) | within 10 | -0.03206 | -0.0207 | -1.143 | -1.237 | met | extracted core with schematic cells | rowmend |
-| OUT at the .noise operating point against its level (mV) | within 10 | 0.0153 | 0.01199 | 0.08928 | 0.09581 | met | extracted core with schematic cells | rowmend |
-| OUT at the loop bench's dark operating point (mV) | within 10 | 0.004858 | 0.005088 | 0.005717 | 0.005518 | met | extracted core with schematic cells | rowmend |
-| OUT at the loop bench's bright operating point (mV) | within 10 | 0.03891 | 0.04263 | 0.0453 | 0.03625 | met | extracted core with schematic cells | rowmend |
+| COL at the .noise operating point against the readout (mV) | within 10 | -0.02292 | -0.01772 | -1.137 | -1.23 | met | extracted core with schematic cells | rowmend |
+| OUT at the .noise operating point against its level (mV) | within 10 | 0.003587 | 0.002631 | 0.07941 | 0.08081 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's dark operating point (mV) | within 10 | 0.0006164 | 0.0006524 | 4.223e-5 | 0.0004235 | met | extracted core with schematic cells | rowmend |
+| OUT at the loop bench's bright operating point (mV) | within 10 | 0.03462 | 0.03896 | 0.0405 | 0.03261 | met | extracted core with schematic cells | rowmend |
 | capacitance on COL (pF) | 1.9 to 2.1 | 1.992 | 2.023 | 2.028 | 1.957 | met | schematic | rowmend |
-| lag, a dark frame after a full-scale one against the dark frames before, of full scale (%) | at most 1 | 0.003572 | 0.01415 | 0.007965 | 0.001458 | met | extracted core with schematic cells | rowmend |
-| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.001366 | 0.001787 | 0.001542 | 0.0004972 | met | extracted core with schematic cells | rowmend |
-| the amplifier's hold of a row, on the waveforms (us) | at most 3 | 1.508 | 1.508 | 1.508 | 1.508 | met | extracted core with schematic cells | rowmend |
+| the low clamp's pull on COL at a read of 1.05 times full scale (mV) | within 0.25 | -0.0002 | -0.0022 | 0.0014 | 0.002 | met | schematic | rowmend |
+| COL's fall in that read (mV) | at least 262.5 | 282.4 | 282.4 | 283.6 | 273.4 | met | schematic | rowmend |
+| the pixel's dark current, from the kit's leakage (fA) | none | 1500 (70 C) | – | – | – | printed, gates nothing | schematic | rowmend |
+| longest exposure whose dark signal stays within 1% of full scale, at 70 C (us) | none | 14.82 (70 C) | – | 17.21 (70 C) | 12.68 (70 C) | printed, gates nothing | schematic | rowmend |
+| lag, a dark frame after a full-scale one against the dark frames before, of full scale (%) | at most 1 | 0.00271 | 0.01398 | 0.007559 | 0.002061 | met | extracted core with schematic cells | rowmend |
+| history, a full-scale frame after a full-scale one against one after dark frames (%) | at most 1 | 0.0005163 | 0.001772 | 0.001499 | 0.00052 | met | extracted core with schematic cells | rowmend |
+| the amplifier's hold of a row, on the waveforms (us) | at most 3 | 1.488 | 1.488 | 1.488 | 1.488 | met | extracted core with schematic cells | rowmend |
 | light on a frame inside the amplifier's hold of it (us) | 0 | 0 | 0 | 0 | 0 | met | extracted core with schematic cells | rowmend |
-| every frame's read against its own light, of full scale (%) | at most 3 | 1.094 | 1.736 | 1.824 | 0.1022 | met | extracted core with schematic cells | rowmend |
-| held COL against a dark pixel's COL (mV) | within 5 | -2.183 | -2.976 | -3.33 | -1.682 | met | extracted core with schematic cells | rowmend |
-| dark read through the pixel against the trim search's read (mV) | within 0.2 | 0.09716 | 0.06761 | 0.08125 | 0.1272 | met | extracted core with schematic cells | rowmend |
-| the same at 0 and 70 C, 1.7 and 1.9 V (mV) | within 0.2 | 0.1194 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells | rowmend |
-| residual read through the pixel, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.382 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells | rowmend |
-| stretch: the same within 1 mV (mV) | within 1 | 1.382 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells | rowmend |
-| peak current from VREF while the supply ramps (uA) | at most 20 | 3.369 | 3.252 | 2.671 | 2.224 | met | extracted core with schematic cells | rowmend |
+| every frame's read against its own light, of full scale (%) | at most 3 | 1.17 | 1.798 | 1.883 | 0.2006 | met | extracted core with schematic cells | rowmend |
+| held COL against a dark pixel's COL (mV) | within 5 | -2.434 | -3.038 | -3.506 | -1.99 | met | extracted core with schematic cells | rowmend |
+| dark read through the pixel against the trim search's read (mV) | within 0.2 | 0.1007 | 0.05578 | 0.07656 | 0.1278 | met | extracted core with schematic cells | rowmend |
+| the same at 0 and 70 C, 1.7 and 1.9 V (mV) | within 0.2 | 0.1192 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells | rowmend |
+| the same after a row slot's exposure (3.8 us), with the pixel's own dark signal added back (mV) | within 0.2 | 0.09893 (exposure 3.8 us) | 0.05911 (exposure 3.8 us) | 0.07013 (exposure 3.8 us) | 0.1298 (exposure 3.8 us) | met | extracted core with schematic cells | rowmend |
+| the pixel's own dark signal at COL over that exposure beyond 0.8 us (mV) | none | 7.578e-5 (exposure 3.8 us) | -0.009737 (exposure 3.8 us) | 0.4166 (exposure 3.8 us) | 0.603 (exposure 3.8 us) | printed, gates nothing | extracted core with schematic cells | rowmend |
+| first row after an idle column with HOLD high, against the steady rows (mV) | within 0.2 | 0.03258 | 0.03973 | 0.04226 | 0.02189 | met | extracted core with schematic cells | rowmend |
+| the same with HOLD left low while the column is idle (mV) | none | 4.394 | 3.924 | 4.17 | 3.592 | printed, gates nothing | extracted core with schematic cells | rowmend |
+| residual read through the pixel, \|mean\| + 3 sigma of 30 dies, 0 and 70 C, 1.7 and 1.9 V (mV) | within 2 | 1.145 (70 C, 1.9 V) | – | – | – | met | extracted core with schematic cells | rowmend |
+| stretch: the same within 1 mV (mV) | within 1 | 1.145 (70 C, 1.9 V) | – | – | – | missed (stretch, gates nothing) | extracted core with schematic cells | rowmend |
+| peak current from VREF while the supply ramps (uA) | at most 20 | 3.369 | 3.252 | 2.671 | 2.223 | met | extracted core with schematic cells | rowmend |
 | peak current from VREFOUT while the supply ramps (uA) | at most 20 | 9.217 | 11.18 | 11.41 | 8.868 | met | extracted core with schematic cells | rowmend |
-| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.5877 (die 30) | – | – | – | met | extracted core with schematic cells | rowmend |
-| trim range up, each of 30 dies (mV) | at least 9 | 14.12 (die 14) | – | – | – | met | extracted core with schematic cells | rowmend |
-| trim range down, each of 30 dies (mV) | at least 9 | 14.79 (die 3) | – | – | – | met | extracted core with schematic cells | rowmend |
+| largest trim step, each of 30 dies (mV) | at most 0.8 | 0.5603 (die 23) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range up, each of 30 dies (mV) | at least 9 | 14.16 (die 13) | – | – | – | met | extracted core with schematic cells | rowmend |
+| trim range down, each of 30 dies (mV) | at least 9 | 14.82 (die 13) | – | – | – | met | extracted core with schematic cells | rowmend |
 | gain at ff_hot with a 1.7 V supply | 3.88 to 4.12 | – | – | – | 3.971 (1.7 V) | met | extracted core with schematic cells | rowmend |
-| dark read after a 5x over-exposed frame against the dark reads before it, of full scale (%) | at most 0.1 | 0.01402 (over 5) | 0.04426 (over 5) | 0.04683 (over 5) | 0.00434 (over 5) | met | extracted core with schematic cells | rowmend |
-| full-scale read after a 5x over-exposed frame against one before it, of full scale (%) | at most 0.1 | 0.00128 (over 5) | 0.001468 (over 5) | 0.001078 (over 5) | 0.0003398 (over 5) | met | extracted core with schematic cells | rowmend |
-| dark read after a 20x over-exposed frame, of full scale (%) | at most 0.1 | 0.01398 (over 20) | 0.04431 (over 20) | 0.04692 (over 20) | 0.00428 (over 20) | met | extracted core with schematic cells | rowmend |
-| full-scale read after a 20x over-exposed frame, of full scale (%) | at most 0.1 | 0.001273 (over 20) | 0.001459 (over 20) | 0.001061 (over 20) | 0.0003312 (over 20) | met | extracted core with schematic cells | rowmend |
+| dark read after a 5x over-exposed frame against the dark reads before it, of full scale (%) | at most 0.1 | 0.006779 (over 5) | 0.04419 (over 5) | 0.04643 (over 5) | 0.005619 (over 5) | met | extracted core with schematic cells | rowmend |
+| full-scale read after a 5x over-exposed frame against one before it, of full scale (%) | at most 0.1 | 0.0003278 (over 5) | 0.001456 (over 5) | 0.001031 (over 5) | 0.0004161 (over 5) | met | extracted core with schematic cells | rowmend |
+| dark read after a 20x over-exposed frame, of full scale (%) | at most 0.1 | 0.01022 (over 20) | 0.04424 (over 20) | 0.04653 (over 20) | 0.005581 (over 20) | met | extracted core with schematic cells | rowmend |
+| full-scale read after a 20x over-exposed frame, of full scale (%) | at most 0.1 | 0.001212 (over 20) | 0.001447 (over 20) | 0.001015 (over 20) | 0.0004115 (over 20) | met | extracted core with schematic cells | rowmend |
+| an unselected pixel's PD over a slot of the selected row, beyond its own dark current (mV) | at most 0.01 | 0.0004919 | 3.534e-5 | 0.0003641 | 0.00438 | met | extracted core with schematic cells | rowmend |
+| an unselected pixel's dark read after a 20x over-exposed row against one after a dark row, of full scale (%) | at most 0.1 | 0.006718 | 0.05223 | 0.05357 | 0.007148 | met | extracted core with schematic cells | rowmend |
 | core alone: open-loop gain at the bottom of the swing (dB) | at least 37.8 | 43.84 | 42.64 | – | 44.51 | met | extracted core | core |
 | core alone: open-loop gain at the top of the swing (dB) | at least 37.8 | 39.55 | 40.12 | – | 38.58 | met | extracted core | core |
 | core alone: open-loop gain at the bottom of the swing, ff_hot at 1.7 V (dB) | at least 37.8 | – | – | – | 37.98 (1.7 V) | met | extracted core | core |
@@ -153,7 +163,7 @@ hold follower drawn at standard threshold (hold_level row), the trim register lo
 row), and an outer drain strip of the layout on the wrong node (LVS of signoff/core.toml).
 
 signoff/pending lists what is not built yet: the supply rows with the row drivers' own rail, the
-shared-reference bench with a buffer for VHOLD, the x8 gain mode and the layouts of every block but the
+shared-reference bench with a buffer for VHOLD that also makes VCLAMP, the x8 gain mode and the layouts of every block but the
 core, and the missed stretch of the read through the pixel.
 
 doc/model.md has the model's parameters and its records over 10,000 dies a corner (offset, trim coverage,

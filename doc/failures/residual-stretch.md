@@ -79,3 +79,6 @@ We tried two changes of the row timing on scratch copies, each judged on 30 dies
 Each was run as `signoff sim signoff/rowmend.toml residual --corner tt --samples 30 --at temp=70 --at vdd=1.9` on a scratch copy whose benches/rig/pixel_readout.spice carried the change. Both attempts narrow the spread, as a pixel that resets with less of COL's motion should, but each moves the mean by as much. Attempt 4 also stretches the settling of the bright step to 0.998 us at tt, because the column's last move now comes 0.5 us into the read, and attempt 5 puts the die without mismatch 0.25 mV above its held read at 70 C and 1.9 V, past dark_readout's 0.2 mV.
 
 By analysis the stretch on this measure is out of reach with a shared hold level. The held read alone already spends 0.79 mV, a mean of 0.2 mV and three sigma of 0.59 mV, of which the quantization of a 0.45 mV step is 0.39 mV. A difference from the held read with a sigma of 0.13 mV, the best of the three, adds about 0.15 mV to three sigma in quadrature, and its own mean of 0.17 to 0.22 mV adds to the held read's mean, which leaves about 1.1 to 1.2 mV at the best. The residual_readout row itself is met with 0.62 mV to spare.
+
+With gmin at 1e-15 and the low clamp in the column load, which adds a device to every die's draw, the sign-off
+run at 514caee on a clean clone gives residual_readout 1.145 mV at 70 C and 1.9 V, still above the stretch.
