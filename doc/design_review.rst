@@ -18,7 +18,7 @@ of the step bench (cases 46 and 47). The column with one dark level was reviewed
 single benches (cases 48 to 50), and a probe put a second row on the column (case 56). Cases 51 to 55 belong
 to the column ADC, which is not built yet, and are answered with it. The two-row bench found case 57, and
 the low clamp that answers it was reviewed once before it was built, with probes on scratch copies of the
-column (cases 58 and 59). The table keeps every finding with its fix and the bench or test that
+column (cases 58 and 59). A probe of an exposure reset in an earlier slot found case 60. The table keeps every finding with its fix and the bench or test that
 covers it. Figures in the last column of cases 1 to 12 come from the schematic; those of cases 13 to 47
 come from the schematic pixel and amplifier on the extracted core, but for the probes of cases 37 to 39 and
 41 to 44, which are schematic throughout. Cases 1 to 47 were simulated with ngspice's default gmin of
@@ -303,3 +303,8 @@ come from the schematic pixel and amplifier on the extracted core, but for the p
      - minor
      - Both place VCLAMP, and the clamp has the pixel's junction areas.
      - model_parameters, model and pixel_column benches
+   * - 60
+     - Probe of a longer exposure as a sensor would take it: a row reset in an earlier slot with its SEL low, and read 3.8 us later, read a dark pixel at -648 mV at OUT at tt (-765 mV at ff_hot), because SEL rising pulls the follower's source down to COL and PD with it by 170 mV. The testbenches lengthen an exposure with SEL high throughout.
+     - blocker
+     - Not built yet: the datasheet allows only exposures with the row selected from before its exposure's flush, and the architecture must take the exposure's reset with the follower's source as at the sample (doc/failures/deselected-exposure.md).
+     - none yet (signoff/pending)

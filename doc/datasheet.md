@@ -92,7 +92,8 @@ filter. A dark read must therefore wait 3 us after every change of code.
 
 ### One row
 
-Times are from the start of the row's slot. SEL is high for the whole row.
+Times are from the start of the row's slot. SEL is high for the whole row, and HOLD is high outside the
+table's holds only while no row is selected (from power-up, in blanking and after the search).
 
 | time (us) | event |
 |---|---|
@@ -109,7 +110,7 @@ Times are from the start of the row's slot. SEL is high for the whole row.
 | 2.4 | the replica's reset for the next row's exposure |
 | 2.71 to 2.79 | the next stage reads OUT, from 0.8 us after RST fell until 20 ns before the release |
 | 2.81 | PHI1X and PHI1O rise |
-| 3.0 | the next row's flush |
+| 3.0 | the next row's flush, or HOLD high with SEL low if no row follows |
 
 The amplifier holds a row only from the fall of PHI1X to the end of the read (1.49 us), so other rows can
 expose while it serves this one. Both resets of a row must use exactly this timing, because the exposure
@@ -125,10 +126,11 @@ soon as SO closes. A sampling edge 2 ns late read OUT 297 mV off at tt in a prob
 doc/design_review.rst). Every testbench's strobe and read measure end 20 ns before the release.
 
 Every row's exposure runs from the fall of its first reset's RST to PHI1X falling, 0.8 us in the table
-above. A sensor exposes each row for about a row slot or longer, while the column reads the other rows,
-and the exposure can be set by moving the first reset earlier. The read is then
-still taken 0.8 us after its own reset, so only the pixel's own dark signal over the longer exposure is
-added to the read (section Dark current below).
+above. It can be made longer only by keeping the row selected from before its exposure's flush to the end
+of its read, and the read is still taken 0.8 us after its own reset, so only the pixel's own dark signal
+over the longer exposure is added to the read (section Dark current below). A row must never be reset
+while it is deselected and read later: SEL rising then pulls PD down through the follower's gate, by
+170 mV at tt in a probe, which reads as light (doc/failures/deselected-exposure.md).
 
 ### Idle column and other rows
 
