@@ -1,5 +1,5 @@
 pixel and column load readout
-.param reset_width=500n flush_width=100n light=1.6n t0=600n clamp_on=1 clamp_drop=0.8
+.param reset_width=500n flush_width=100n light=1.6n t0=600n
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -32,9 +32,7 @@ vxfer xfer_drive 0 pwl(0 {vdd} {t0+51n+flush_width} {vdd} {t0+53n+flush_width} 0
 rxfer xfer_drive xfer 1k
 xreplica vhold rstr rstdr xfer vdd 0 replica
 
-* COLUMN CLAMP LEVEL
-* The bench stands in for the sensor's edge, which makes VCLAMP from the buffered VHOLD.
-bclamp vclamp 0 v = {clamp_on}*(v(vhold) - {clamp_drop})
+.include rig/clamp_level.spice
 vsel sel_drive 0 pwl(0 0 {t0+1900n} 0 {t0+1901n} {vdd})
 rsel sel_drive sel 1k
 
@@ -95,7 +93,6 @@ let fall_used = 0
 let light_before = 0
 let fall_before = 0
 let gain_kept = 0
-let col_fall_kept = 0
 let col_clamped = 0
 let col_top_fall = 0
 let dark_current_kept = 0
@@ -125,7 +122,6 @@ let col_reset = v(col)[last]
 meas tran col_before find v(col) at=$&time_before
 let follower_gain = (col_reset - col_signal) / (pd_reset - pd_signal)
 let const.gain_kept = follower_gain
-let const.col_fall_kept = col_reset - col_signal
 meas tran idd avg i(vdd) from=$&time_window to=$&time_stop
 let outside = abs(v(col) - col_reset) gt 0.25m
 let after = time gt $&time_step

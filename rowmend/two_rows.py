@@ -7,13 +7,13 @@ from .post import report
 
 ROW_SIGNALS = (*frames.SIGNALS, "sel1", "sel2", "pd2")
 IDLE_SIGNALS = ("pd2", "sel1")
-WINDOW_LEAD = 10e-9  # s; each slot's window opens and closes this long before the edges of SEL1
+WINDOW_SHIFT = 10e-9  # s; each slot's window opens and closes this long before the edges of SEL1
 
 
 def windows(times, sel1):
-    """(start, end) of each slot of row 1, from the rise and fall of SEL1, both moved WINDOW_LEAD earlier.
+    """(start, end) of each slot of row 1, from the rise and fall of SEL1, both moved WINDOW_SHIFT earlier.
 
-    The lead keeps the rows' own edges at the slot boundaries, which start together with SEL1's, out of the
+    The shift keeps the rows' own edges at the slot boundaries, which start together with SEL1's, out of the
     window at its end and inside it at its start.
     """
     level = max(sel1) / 2
@@ -23,7 +23,7 @@ def windows(times, sel1):
         raise measure.MeasureError("SEL1 never rises, so row 1 is never read")
     if len(rises) != len(falls) or any(fall <= rise for rise, fall in zip(rises, falls)):
         raise measure.MeasureError(f"SEL1 rises {len(rises)} times and falls {len(falls)} times, not in whole slots")
-    return [(rise - WINDOW_LEAD, fall - WINDOW_LEAD) for rise, fall in zip(rises, falls)]
+    return [(rise - WINDOW_SHIFT, fall - WINDOW_SHIFT) for rise, fall in zip(rises, falls)]
 
 
 def slots(times, wave):
@@ -60,7 +60,7 @@ def figures(folder):
         raise measure.MeasureError("SEL1 rises in idle.txt, so row 1 is not idle there")
 
     # drift over row 1's slots
-    result = {}
+    per_slot = {}
     drifts = []
     for window in windows(times, wave["sel1"]):
         inside = [number for number, read in enumerate(found, 1) if window[0] < read["sample"] < window[1]]
@@ -68,8 +68,8 @@ def figures(folder):
             raise measure.MeasureError(f"the slot of row 1 from {window[0] * 1e6:.4g} us holds {len(inside)} reads, not one of row 1")
         read_move, idle_move = move(times, wave["pd2"], window), move(idle_times, idle["pd2"], window)
         drifts.append(read_move - idle_move)
-        result[f"slot{inside[0]}_drift_mv"] = (read_move - idle_move) * 1e3
-        result[f"slot{inside[0]}_droop_mv"] = idle_move * 1e3
+        per_slot[f"slot{inside[0]}_drift_mv"] = (read_move - idle_move) * 1e3
+        per_slot[f"slot{inside[0]}_droop_mv"] = idle_move * 1e3
 
     # row 2 after a dark and an over-exposed read of row 1
     full_column = frames.FULL_SCALE / frames.NOMINAL_GAIN
@@ -98,7 +98,7 @@ def figures(folder):
     result = {
         "drift_mv": max(abs(drift) for drift in drifts) * 1e3,
         "ghost_dark_pct": max(ghosts),
-        **result,
+        **per_slot,
         "over_step_mv": min(before["step"] for _, before in over) * 1e3,
         "over_light_na": max(wave["light"]) * 1e9,
         "dark_after_dark_mv": dark_level * 1e3,

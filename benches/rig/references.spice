@@ -1,5 +1,5 @@
 * REFERENCES
-.param vref=0.635 vrefout_drop=0.278 clamp_drop=0.8 iref=2u edge=2n
+.param vref=0.635 vrefout_drop=0.278 iref=2u edge=2n
 * VREFOUT is referred to VDD, so OUT's dark level keeps M4's source-drain voltage, and the pair's drain
 * voltages keep their balance, over the supply range. Both references ramp with the supply, because VREFOUT
 * above VDD forward biases SO's source and M4's drains into the n-well.
@@ -20,11 +20,7 @@ rrstr rstr_source rstr 1k
 rrstdr rstdr_source rstdr 1k
 rxfer xfer_source xfer 1k
 
-* COLUMN CLAMP LEVEL
-* The bench stands in for the sensor's edge, which makes VCLAMP from the buffered VHOLD, so that the clamp
-* follows the dark level over the corners. The source reads VHOLD without loading it.
-bclamp vclamp_source 0 v = v(vhold) - {clamp_drop}
-rclamp vclamp_source vclamp 100
+.include clamp_level.spice
 
 * NEXT STAGE
 cnext out vss 0.5p

@@ -10,8 +10,8 @@
 .include row_timing.spice
 .param row1_read=1 light=8.8n over=20 photo_floor=0.02 photo_knee=0.01
 .param t_init=0.1u t_wait=0.1u t_transfer={t_init + t_replica + t_flush}
-.param t_first={t_transfer + t_wait + t_replica} t_cycle={3*t_row} t_over={t_first + 3*t_row}
-.param t_end={t_first + 4*t_row + t_release + 50n}
+.param t_pixel={t_transfer + t_wait + t_replica} t_cycle={3*t_row} t_over={t_pixel + 3*t_row}
+.param t_end={t_pixel + 4*t_row + t_release + 50n}
 
 * COLUMN BY BLOCKS
 * colload already lumps the select drains of 1023 unselected rows on COL, and the second pixel adds one
@@ -28,51 +28,41 @@ xamp col out vref vrefout phi1x phi1o vbn trim5 trim4 trim3 trim2 trim1 trim0 vd
 * selected, so that row 2 starts slot 1 from its reset level.
 vrst_power rst_power 0 pwl(0 {vdd} {t_init + t_open} {vdd} {t_init + t_open + edge} 0)
 vrstd_power rstd_power 0 pwl(0 {vdd} {t_init} {vdd} {t_init + edge} 0 {t_init + t_flush} 0 {t_init + t_flush + edge} {vdd})
-vhold_power hold_power 0 pwl(0 {vdd} {t_first} {vdd} {t_first + edge} 0)
+vhold_power hold_power 0 pwl(0 {vdd} {t_pixel} {vdd} {t_pixel + edge} 0)
 
 * ROW 1
-vrst1_open rst1_open rst_power pulse(0 {row1_read*vdd} {t_first} {edge} {edge} {t_open - edge} {t_cycle})
-vrst1_read rst1_source rst1_open pulse(0 {row1_read*vdd} {t_first + t_rst} {edge} {edge} {t_open - edge} {t_cycle})
-vrstd1_open rstd1_open rstd_power pulse(0 {-row1_read*vdd} {t_first} {edge} {edge} {t_flush - edge} {t_cycle})
-vrstd1_read rstd1_source rstd1_open pulse(0 {-row1_read*vdd} {t_first + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
-vsel1 sel1_source 0 pulse(0 {row1_read*vdd} {t_first} {edge} {edge} {t_row - edge} {t_cycle})
+vrst1_open rst1_open rst_power pulse(0 {row1_read*vdd} {t_pixel} {edge} {edge} {t_open - edge} {t_cycle})
+vrst1_read rst1_source rst1_open pulse(0 {row1_read*vdd} {t_pixel + t_rst} {edge} {edge} {t_open - edge} {t_cycle})
+vrstd1_open rstd1_open rstd_power pulse(0 {-row1_read*vdd} {t_pixel} {edge} {edge} {t_flush - edge} {t_cycle})
+vrstd1_read rstd1_source rstd1_open pulse(0 {-row1_read*vdd} {t_pixel + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
+vsel1 sel1_source 0 pulse(0 {row1_read*vdd} {t_pixel} {edge} {edge} {t_row - edge} {t_cycle})
 
 * ROW 2
-vrst2_open rst2_open rst_power pulse(0 {vdd} {t_first + t_row} {edge} {edge} {t_open - edge} {t_cycle})
-vrst2_read rst2_source rst2_open pulse(0 {vdd} {t_first + t_row + t_rst} {edge} {edge} {t_open - edge} {t_cycle})
-vrstd2_open rstd2_open rstd_power pulse(0 {-vdd} {t_first + t_row} {edge} {edge} {t_flush - edge} {t_cycle})
-vrstd2_read rstd2_source rstd2_open pulse(0 {-vdd} {t_first + t_row + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
-vsel2 sel2_source 0 pulse(0 {vdd} {t_first + t_row} {edge} {edge} {t_row - edge} {t_cycle})
+vrst2_open rst2_open rst_power pulse(0 {vdd} {t_pixel + t_row} {edge} {edge} {t_open - edge} {t_cycle})
+vrst2_read rst2_source rst2_open pulse(0 {vdd} {t_pixel + t_row + t_rst} {edge} {edge} {t_open - edge} {t_cycle})
+vrstd2_open rstd2_open rstd_power pulse(0 {-vdd} {t_pixel + t_row} {edge} {edge} {t_flush - edge} {t_cycle})
+vrstd2_read rstd2_source rstd2_open pulse(0 {-vdd} {t_pixel + t_row + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
+vsel2 sel2_source 0 pulse(0 {vdd} {t_pixel + t_row} {edge} {edge} {t_row - edge} {t_cycle})
 
 * HOLD
 * The sum of the power-up hold, each row's flush and read holds, and the holds through the idle slots.
 * Edges that meet are timed to add up to VDD.
-vhold_gap hold_gap hold_power pulse(0 {vdd} {t_first + 2*t_row} {edge} {edge} {t_row - edge} {t_cycle})
-vhold_idle hold_idle hold_gap pulse(0 {(1 - row1_read)*vdd} {t_first} {edge} {edge} {t_row - edge} {t_cycle})
-vhold1_open hold1_open hold_idle pulse(0 {row1_read*vdd} {t_first} {edge} {edge} {t_flush - edge} {t_cycle})
-vhold1_read hold1_read hold1_open pulse(0 {row1_read*vdd} {t_first + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
-vhold2_open hold2_open hold1_read pulse(0 {vdd} {t_first + t_row} {edge} {edge} {t_flush - edge} {t_cycle})
-vhold2_read hold_source hold2_open pulse(0 {vdd} {t_first + t_row + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
+vhold_gap hold_gap hold_power pulse(0 {vdd} {t_pixel + 2*t_row} {edge} {edge} {t_row - edge} {t_cycle})
+vhold_idle hold_idle hold_gap pulse(0 {(1 - row1_read)*vdd} {t_pixel} {edge} {edge} {t_row - edge} {t_cycle})
+vhold1_open hold1_open hold_idle pulse(0 {row1_read*vdd} {t_pixel} {edge} {edge} {t_flush - edge} {t_cycle})
+vhold1_read hold1_read hold1_open pulse(0 {row1_read*vdd} {t_pixel + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
+vhold2_open hold2_open hold1_read pulse(0 {vdd} {t_pixel + t_row} {edge} {edge} {t_flush - edge} {t_cycle})
+vhold2_read hold_source hold2_open pulse(0 {vdd} {t_pixel + t_row + t_rst} {edge} {edge} {t_flush - edge} {t_cycle})
 
 * AMPLIFIER
-vphi1x phi1x_source 0 pulse({vdd} 0 {t_first + t_x} {edge} {edge} {t_release - t_x - edge} {t_row})
-vphi1o phi1o_source 0 pulse({vdd} 0 {t_first + t_o} {edge} {edge} {t_release - t_o - edge} {t_row})
+vphi1x phi1x_source 0 pulse({vdd} 0 {t_pixel + t_x} {edge} {edge} {t_release - t_x - edge} {t_row})
+vphi1o phi1o_source 0 pulse({vdd} 0 {t_pixel + t_o} {edge} {edge} {t_release - t_o - edge} {t_row})
 
 * NEXT STAGE SAMPLE
 * high while the next stage reads OUT, and drives nothing
-vread read 0 pulse(0 {vdd} {t_first + t_read} {edge} {edge} {t_read_end - t_read - 2*edge} {t_row})
+vread read 0 pulse(0 {vdd} {t_pixel + t_read} {edge} {edge} {t_read_end - t_read - 2*edge} {t_row})
 
-* REPLICA
-* As in the frames rig: the first reset with XFER high throughout, then one ending t_lead before each hold.
-vrstr_first rstr_first 0 pwl(0 {vdd} {t_init + t_open} {vdd} {t_init + t_open + edge} 0)
-vrstr_open rstr_open rstr_first pulse(0 {vdd} {t_first - t_replica} {edge} {edge} {t_open - edge} {t_row})
-vrstr_read rstr_source rstr_open pulse(0 {vdd} {t_first + t_rst - t_replica} {edge} {edge} {t_open - edge} {t_row})
-vrstdr_first rstdr_first 0 pwl(0 {vdd} {t_init} {vdd} {t_init + edge} 0 {t_init + t_flush} 0 {t_init + t_flush + edge} {vdd})
-vrstdr_open rstdr_open rstdr_first pulse(0 {-vdd} {t_first - t_replica} {edge} {edge} {t_flush - edge} {t_row})
-vrstdr_read rstdr_source rstdr_open pulse(0 {-vdd} {t_first + t_rst - t_replica} {edge} {edge} {t_flush - edge} {t_row})
-vxfer_first xfer_first 0 pwl(0 {vdd} {t_transfer} {vdd} {t_transfer + edge} 0)
-vxfer_open xfer_open xfer_first pulse(0 {vdd} {t_first - t_lead + edge} {edge} {edge} {t_lead + t_flush - 2*edge} {t_row})
-vxfer_read xfer_source xfer_open pulse(0 {vdd} {t_first + t_rst - t_lead + edge} {edge} {edge} {t_lead + t_flush - 2*edge} {t_row})
+.include replica_rows.spice
 
 * SOURCE IMPEDANCE
 rrst1 rst1_source rst1 1k
