@@ -76,7 +76,7 @@ without mismatch. Noise is an estimate from .noise. The model row holds the Pyth
 against the transistors of each die. The tables are written by `make docs` from the run named above each.
 
 <!-- results: written by tools/results.py -->
-Made at commit 514caee on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
+Made at commit 89e6491 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from |
 |---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ is redrawn, and a 30-die sigma is itself uncertain by about 13%. The project's o
 same runs:
 
 <!-- own results: written by tools/results.py -->
-Made at commit 514caee on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
+Made at commit 89e6491 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from | run |
 |---|---|---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ Made at commit 514caee on a clean clone (make test) by `signoff run signoff/rowm
 | OUT at the loop bench's dark operating point (mV) | within 10 | 0.0006164 | 0.0006524 | 4.223e-5 | 0.0004235 | met | extracted core with schematic cells | rowmend |
 | OUT at the loop bench's bright operating point (mV) | within 10 | 0.03462 | 0.03896 | 0.0405 | 0.03261 | met | extracted core with schematic cells | rowmend |
 | capacitance on COL (pF) | 1.9 to 2.1 | 1.992 | 2.023 | 2.028 | 1.957 | met | schematic | rowmend |
-| the low clamp's pull on COL at a read of 1.05 times full scale (mV) | within 0.25 | -0.0002 | -0.0022 | 0.0014 | 0.002 | met | schematic | rowmend |
+| the low clamp's pull on COL at a read of 1.05 times full scale (mV) | within 0.25 | 0.0001 | -0.002 | 0.0015 | 0.002 | met | schematic | rowmend |
 | COL's fall in that read (mV) | at least 262.5 | 282.4 | 282.4 | 283.6 | 273.4 | met | schematic | rowmend |
 | the pixel's dark current, from the kit's leakage (fA) | none | 1500 (70 C) | – | – | – | printed, gates nothing | schematic | rowmend |
 | longest exposure whose dark signal stays within 1% of full scale, at 70 C (us) | none | 14.82 (70 C) | – | 17.21 (70 C) | 12.68 (70 C) | printed, gates nothing | schematic | rowmend |
