@@ -5,8 +5,9 @@
 xdiode IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * OTA AND DAC FILTER
-* 100 kohm works against the 2 pF decap and about 5 pF of tail and DAC gates on VBN, a time constant near
-* 0.7 us, so VBN needs the 3 us wait to recover from a trim code load.
+* 100 kohm works against the 2 pF decap and about 5 pF of tail and DAC gates on VBN. A held read recovers
+* from a trim code load at about 1.2 us per e-fold at tt, 27 C and 1.8 V, slower than that RC alone, so the
+* first dark read after a load waits as the datasheet's trim load row gives.
 xfilter IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=108
 xdecap VBN VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

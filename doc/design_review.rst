@@ -308,3 +308,8 @@ come from the schematic pixel and amplifier on the extracted core, but for the p
      - blocker
      - Not built yet: the datasheet allows only exposures with the row selected from before its exposure's flush, and the architecture must take the exposure's reset with the follower's source as at the sample (doc/failures/deselected-exposure.md).
      - none yet (signoff/pending)
+   * - 61
+     - The documents misstated steady light, the wait after a code load, a next stage sampling OUT briefly, and the first row after power-up.
+     - minor
+     - README and datasheet state each.
+     - trimmed and readout benches wait 7 us

@@ -14,7 +14,6 @@ STATIC_RIG = ("supply.spice", "column.spice", "trim_static.spice", "dark_test.sp
 LOGIC_RIG = ("trim_sequence.spice", "trim_logic.spice", "column.spice", "dark_test.spice", "dark_measure.spice")
 PIXEL_RIG = ("supply.spice", "column.spice", "trim_static.spice", "pixel_readout.spice", "dark_measure.spice")
 TRIM_PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
-SETTLE = "3u"
 
 INCLUDE = re.compile(r"""(?im)^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""")
 SIM_ARGS = re.compile(r'(?im)^(\.model\s.*\bsim_args\s*=\s*\[\s*")([^"]+)(")')
@@ -93,9 +92,9 @@ def dark_deck(header, netlist, code, folder, logic=False, shifts=None, pixel=Fal
     lines += [linked_cosim(inlined(RIG / name), folder).rstrip("\n") for name in rig]
     lines += [f".param code={code}"]
     if logic:
-        # The read waits 3 us after the load. Switching the DAC groups kicks VBN by about 18 mV and the bias
-        # filter takes about 0.8 us per e-fold to recover, so a read at once comes out 0.7 mV low.
-        lines += [f".param t_start={{t_loaded+{SETTLE}}}", ".save " + " ".join(f"v({pin})" for pin in TRIM_PINS)]
+        # PHI1X falls at the rig's t_trim_read, because switching the DAC groups kicks VBN and a read taken
+        # sooner comes out low.
+        lines += [".param t_start={t_trim_read-t_wait}", ".save " + " ".join(f"v({pin})" for pin in TRIM_PINS)]
         lines += [f".meas tran level_{pin} find v({pin}) at={{t_loaded}}" for pin in TRIM_PINS]
 
     # Batch mode runs the deck's .tran after .control, so the shifts are printed first and a run here would simulate twice.

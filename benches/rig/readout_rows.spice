@@ -5,10 +5,9 @@
 * and XFER passes its level to VHOLD until the hold's flush ends. Its first reset comes with the supply and
 * runs with XFER high throughout.
 * The controls come up with the supply, as they would from logic on the same rail.
-* The first row starts 3 us after the trim load, because switching the DAC groups kicks VBN and the bias
-* filter needs that long to bring the offset back within 0.05 mV.
+* The bright row's PHI1X falls at t_trim_read, the trim load's wait after its last clock edge.
 .include row_timing.spice
-.param light=0 t_settle=3u t_bright={t_loaded+t_settle} t_dark={t_bright+t_row} t_end={t_dark+t_row}
+.param light=0 t_bright={t_trim_read-t_x} t_dark={t_bright+t_row} t_end={t_dark+t_row}
 .param t_init={t_power+0.1u}
 
 * ROW CONTROLS

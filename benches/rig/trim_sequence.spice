@@ -1,9 +1,11 @@
 * TRIM LOAD FROM POWER-UP
-* The bench sets .param code (0 to 63) and starts its readout after t_loaded.
+* The bench sets .param code (0 to 63). Its first read's PHI1X falls at t_trim_read, t_trim_wait after the
+* last rising clk edge, because a held read recovers from the DAC groups' kick on VBN at about 1.2 us per
+* e-fold and must come within a tenth of a trim step of a settled read.
 .include power_ramp.spice
 .param t_trim_assert=1.1u t_trim_release=1.2u t_trim_shift=1.3u
-.param t_trim_clock=100n t_trim_edge=2n
-.param t_loaded={t_trim_shift + 7*t_trim_clock}
+.param t_trim_clock=100n t_trim_edge=2n t_trim_wait=7u
+.param t_loaded={t_trim_shift + 7*t_trim_clock} t_trim_read={t_trim_shift + 5.5*t_trim_clock + t_trim_wait}
 
 * CODE BITS
 .param trim_bit5={floor(code/32) - 2*floor(code/64)}

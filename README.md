@@ -27,8 +27,8 @@ to 1.9 V over 0 to 70 C.
  bias: IREF -> diode -> VBN (OTA tail, DAC) and VBNS (sinks), each with its own filter
 ```
 
-The readout is signal-first. With SEL high the exposed level of the pixel is on COL while X is held at
-VREF (0.635 V) and OUT at VREFOUT (VDD - 0.278 V). PHI1X falls and then PHI1O, so the signal level is stored on
+The readout is signal-first. With SEL high the exposed level of the pixel is on COL while X is held at VREF
+(0.635 V) and OUT at VREFOUT (VDD - 0.278 V). PHI1X falls and then PHI1O, so the signal level is stored on
 Cs. The pixel is then reset, COL rises by the signal dV, and OUT falls by 4 dV from VREFOUT. Every reset is
 flushed: RSTD, the reset device's drain, is low for 0.1 us while RST is high and HOLD holds COL at the
 pixel's own dark level, then RSTD returns to VDD and the reset ends softly 0.4 us later, so the reset level
@@ -36,31 +36,35 @@ does not depend on what the pixel held before. The hold follower is a copy of th
 select device. Its gate line VHOLD is the reset level of the replica, 256 copies of the pixel's reset node
 reset with the pixel's own timing before every hold and passed to a hold capacitor, so a held COL sits at a
 dark pixel's level at every corner. The sample and the read each come 0.8 us after their own reset, so the
-photodiode's droop after a reset is the same in both. The OTA's offset reaches OUT multiplied by
-1 + (Cs + Cp)/Cf', about 6.9, and the DAC removes it at production test. For the trim search HOLD holds COL
-with SEL low, so no pixel leakage is trimmed out and the search reads the same dark level as a read
-through the pixel. VREFOUT is referred to VDD, so OUT's dark level follows the mirror's diode node and the
-offset holds over the supply range. VREFOUT must never exceed VDD, because SO's source and M4's drains
-would then forward bias into the n-well. The OTA's systematic offset comes from the pair's and mirror's
-drain-voltage asymmetry between OUT's dark level and the mirror's diode node. A small capacitor CC on X
-takes a charge of CC (VREFOUT - DIODE) when PHI1O falls, which cancels that offset and follows it over
-temperature and supply, so the trim range serves mismatch and the trimmed level holds from 0 to 70 C. After a trim code is loaded the column needs 3 us before a dark read,
-because switching the DAC groups disturbs the bias for about that long. The column sinks have a bias line
-of their own, so an over-exposed column that drops them into triode kicks neither the OTA's tail nor the
-DAC.
+photodiode's droop after a reset is the same in both. Light that falls after the read's reset is subtracted
+for the same reason, so the pixel must be lit only within its exposure. A steadily lit pixel reads almost
+nothing. The OTA's offset reaches OUT multiplied by 1 + (Cs + Cp)/Cf', about 6.9, and the DAC removes it at
+production test. For the trim search HOLD holds COL with SEL low, so no pixel leakage is trimmed out and the
+search reads the same dark level as a read through the pixel. VREFOUT is referred to VDD, so OUT's dark
+level follows the mirror's diode node and the offset holds over the supply range. VREFOUT must never exceed
+VDD, because SO's source and M4's drains would then forward bias into the n-well. The OTA's systematic
+offset comes from the pair's and mirror's drain-voltage asymmetry between OUT's dark level and the mirror's
+diode node. A small capacitor CC on X takes a charge of CC (VREFOUT - DIODE) when PHI1O falls, which cancels
+that offset and follows it over temperature and supply, so the trim range serves mismatch and the trimmed
+level holds from 0 to 70 C. After a trim code is loaded, the first dark read's PHI1X must fall at least 7 us
+after the load's last clock edge, because switching the DAC groups kicks the bias and a held read recovers
+at about 1.2 us per e-fold (doc/datasheet.md, section Operating conditions, from a probe on the extracted
+core with schematic cells). The column sinks have a bias line of their own, so an over-exposed column that
+drops them into triode kicks neither the OTA's tail nor the DAC.
 
-A sensor drives the column with three rules of its own. HOLD must be high whenever no row is selected
-(from power-up, in blanking and after the search), so that the first row after an idle column reads as a
-steady one. RST, RSTD and SEL are row lines, because a reset drain shared between rows would drain every
-unselected photodiode at each flush. The next stage's read of OUT must end at least 20 ns before PHI1X and
-PHI1O rise, because OUT leaves its level as soon as SO closes. A low clamp in the column load keeps an
-over-exposed COL near 0.08 V instead of VSS, because at VSS the unselected rows' select devices reach the
-edge of conduction and move their photodiodes. A row's exposure can be longer than the
-testbenches' 0.8 us, and the pixel then adds its own dark signal, 14.8 fA of dark current at 27 C and
-1.50 pA at 70 C at tt, so an exposure of at most 14.8 us keeps the dark signal within 1% of full scale at
-70 C (12.7 us at ff_hot), from the pixel_column bench of the sign-off run below on the schematic pixel.
-Every run simulates with gmin at 1e-15 S, because ngspice's default of 1e-12 S across a junction leaked far
-more than the kit's own junctions at 27 C (doc/failures/simulator-leakage.md).
+A sensor drives the column with three rules of its own. HOLD must be high whenever no row is selected (from
+power-up, in blanking and after the search), so that the first row after an idle column reads as a steady
+one. After power-up the bias filters settle for some row times. The column idles with HOLD high until then,
+because the first row read after one idle row is off a steady one. RST, RSTD and SEL are row lines, because
+a reset drain shared between rows would drain every unselected photodiode at each flush. The next stage's
+read of OUT must end at least 20 ns before PHI1X and PHI1O rise, because OUT leaves its level as soon as SO
+closes. A low clamp in the column load keeps an over-exposed COL near 0.08 V instead of VSS, because at VSS
+the unselected rows' select devices reach the edge of conduction and move their photodiodes. A row's
+exposure can be longer than the testbenches' 0.8 us, and the pixel then adds its own dark signal, 14.8 fA of
+dark current at 27 C and 1.50 pA at 70 C at tt, so an exposure of at most 14.8 us keeps the dark signal
+within 1% of full scale at 70 C (12.7 us at ff_hot), from the pixel_column bench of the sign-off run below
+on the schematic pixel. Every run simulates with gmin at 1e-15 S, because ngspice's default of 1e-12 S
+across a junction leaked far more than the kit's own junctions at 27 C (doc/failures/simulator-leakage.md).
 
 The OTA and the trim DAC are drawn as one core by layout/core.py (43.2 by 215.5 um), checked in KLayout,
 Magic and netgen, and extracted. Every row below simulates that extracted core with the other cells as

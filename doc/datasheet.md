@@ -76,19 +76,33 @@ array needs a buffer for VHOLD at the sensor's edge, which is not built yet.
 | VREFOUT | VDD - 0.278 V, at most VDD at every moment, power-up included |
 | IREF | 2 uA |
 | control edges | 2 ns, through a 1 kohm source, as in every testbench |
-| next stage | 0.5 pF on OUT, reading it from 2.71 to 2.79 us of the row |
+| next stage | 0.5 pF on OUT for the whole row, read from 2.71 to 2.79 us of the row. A stage that samples OUT must track it from PHI1O falling or earlier until the end of its read, because a capacitor joined to OUT only for the read shares its charge with OUT and the read is then far off |
 | read guard | the next stage's read ends at least 20 ns before PHI1X and PHI1O rise |
 | VHOLD | from the replica, refreshed before every hold |
 | row time | 3 us |
-| trim load | 100 ns clock period, six bits MSB first, then 3 us before the first dark read |
+| light on the pixel | only within each row's exposure, 0.5 to 1.3 us of its slot |
+| trim load | 100 ns clock period, six bits MSB first, then at least 7 us from the last clock edge to the first dark read's PHI1X falling |
 | trim search | at 27 C and 1.8 V, 4 reads averaged at each code, for a tester with about 0.18 mV rms at COL |
 
 VREFOUT above VDD forward biases the source of the pfet switch SO and the drains of the mirror's output
 devices into their n-well. Both references must therefore ramp with the supply at power-up, and a
 supply-ramp testbench bounds the current drawn from each reference meanwhile (results below).
 
-Switching the DAC groups kicks the bias line VBN by about 18 mV, and VBN recovers through the bias
-filter. A dark read must therefore wait 3 us after every change of code.
+Switching the DAC groups kicks the bias line VBN, and VBN recovers through the bias filter. A held read
+recovers at about 1.2 us per e-fold at tt (1.0 us at ff and 1.3 us at ss), so the first dark read after
+every change of code must wait 7 us from the load's last clock edge to PHI1X falling. That keeps the read
+within a tenth of a trim step of a settled one at the trim search's 27 C and 1.8 V. The table gives the
+read against the same code's read 30 us after the load, the worst of +31 and -31 loaded from code 0 (a
+probe at commit 32fad9b on one die without mismatch, extracted core with schematic cells: the trimmed
+bench's held read with the load 20 us after power-up and PHI1X stepped from 2 to 10 us after its last
+clock edge, ss and ff with their corners' resistors and capacitors).
+
+| PHI1X after the last clock edge | tt | ss | ff |
+|---|---|---|---|
+| 3 us | -0.70 mV | -0.78 mV | -0.58 mV |
+| 5 us | -0.13 mV | -0.17 mV | -0.08 mV |
+| 7 us | -0.023 mV | -0.038 mV | -0.011 mV |
+| a tenth of the smallest mean trim step | 0.046 mV | 0.042 mV | 0.051 mV |
 
 ### One row
 
@@ -126,20 +140,25 @@ soon as SO closes. A sampling edge 2 ns late read OUT 297 mV off at tt in a prob
 doc/design_review.rst). Every testbench's strobe and read measure end 20 ns before the release.
 
 Every row's exposure runs from the fall of its first reset's RST to PHI1X falling, 0.8 us in the table
-above. It can be made longer only by keeping the row selected from before its exposure's flush to the end
+above. Light that falls after the read's reset is subtracted from the read, because the read comes as long
+after that reset as the exposure lasts. The pixel must therefore be lit only within its exposure, for
+example by a light pulsed with the rows. A steadily lit pixel reads almost nothing.
+
+The exposure can be made longer only by keeping the row selected from before its exposure's flush to the end
 of its read, and the read is still taken 0.8 us after its own reset, so only the pixel's own dark signal
-over the longer exposure is added to the read (section Dark current below). A row must never be reset
-while it is deselected and read later: SEL rising then pulls PD down through the follower's gate, by
-170 mV at tt in a probe, which reads as light (doc/failures/deselected-exposure.md).
+over the longer exposure is added to the read (section Dark current below). A row must never be reset while
+it is deselected and read later: SEL rising then pulls PD down through the follower's gate, by 170 mV at tt
+in a probe, which reads as light (doc/failures/deselected-exposure.md).
 
 ### Idle column and other rows
 
-HOLD must be high whenever no row is selected, so that COL stays at the dark level while the column is
-idle and the first row after it reads as a steady one. The amplifier and the replica keep their timing
-through idle rows. The project's idle testbench holds the column for one row time with SEL low before
-the first row. With HOLD left low instead, COL has no driver between rows and the sinks pull it towards
-VSS, and the first row then read 4.39 mV at COL off a steady row at tt (printed row
-idle_first_row_unheld in the results below, extracted core with schematic cells).
+HOLD must be high whenever no row is selected, so that COL stays at the dark level while the column is idle
+and the first row after it reads as a steady one. After power-up the bias filters settle for some row times.
+The column idles with HOLD high until then, because the first row read after one idle row is off a steady
+one. The amplifier and the replica keep their timing through idle rows. The project's idle testbench holds
+the column for one row time with SEL low before the first row. With HOLD left low instead, COL has no driver
+between rows and the sinks pull it towards VSS, and the first row then read 4.39 mV at COL off a steady row
+at tt (printed row idle_first_row_unheld in the results below, extracted core with schematic cells).
 
 RST, RSTD and SEL are row lines, and rows must not share RSTD. A probe (case 56) joined a second, unselected dark
 pixel's reset drain to the selected row's RSTD, and every flush of the selected row drained it through its
@@ -179,9 +198,9 @@ the dark read after that exposure and holds the rest within 0.2 mV of the trim s
 
 The column is trimmed once at 27 C and 1.8 V with HOLD high and SEL low. COL is then held at the pixel's
 dark level, so no pixel leakage is trimmed out, and a dark read gives OUT - VREFOUT, four times the column
-offset. HOLD stays high for the whole search, and the replica is reset once with XFER high before the
-first read and not under a read. Every
-code is loaded through trim_ctrl and read 3 us later. The search (rowmend.trim) runs as follows:
+offset. HOLD stays high for the whole search, and the replica is reset once with XFER high before the first
+read and not under a read. Every code is loaded through trim_ctrl, and its first read's PHI1X falls 7 us
+after the load's last clock edge. The search (rowmend.trim) runs as follows:
 
 1. Read at code 0. A negative read sets the sign bit (TRIM5), so that the DAC raises OUT.
 2. Search the magnitude from TRIM4 down to TRIM0, keeping each bit whose read still has the sign of the

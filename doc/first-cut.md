@@ -70,9 +70,8 @@ run-count plan allows.
 
 ## Notes for the next step
 
-- Loading a trim code kicks VBN by about 18 mV, and the bias filter brings it back with a time constant near
-  0.8 us. A dark read right after the load comes out 0.7 mV low, so the logic-driven benches wait 3 us after
-  the load, and production test must do the same.
+- Loading a trim code kicks VBN, and a dark read soon after the load comes out low, so the logic-driven
+  benches and production test wait after every load as the datasheet's trim load row gives.
 - The bias filter's res_high_po makes noise of its own, about 47 uV at COL, more than the diode it filters
   (38 uV). The largest parts of the 219 uV at tt are M2 (59 uV), the pixel's select switch (52 uV, mostly
   1/f), M1 (48 uV), the filter resistor, each column sink (43 uV) and M4 (42 uV).
