@@ -80,7 +80,7 @@ without mismatch. Noise is an estimate from .noise. The model row holds the Pyth
 against the transistors of each die. The tables are written by `make docs` from the run named above each.
 
 <!-- results: written by tools/results.py -->
-Made at commit 89e6491 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
+Made at commit 37f5bc6 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from |
 |---|---|---|---|---|---|---|---|
@@ -94,8 +94,8 @@ Made at commit 89e6491 on a clean clone (make test) by `signoff run signoff/rowm
 | settling of the step to 0.1% (us) | at most 1 | 0.8095 | 0.7915 | 0.7925 | 0.8345 | met | extracted core with schematic cells |
 | noise at COL, rms, from .noise (uV) | at most 500 | 218 | 204 | 263.6 | 286.7 | met | extracted core with schematic cells |
 | supply current (uA) | at most 40 | 16.81 | – | – | – | met | extracted core with schematic cells |
-| whole column after the trim search, dark read (mV) | within 0.8 | 0.01429 | – | – | – | met | extracted core with schematic cells |
-| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.6333 | 0.8729 | 0.7983 | 0.08242 | met | extracted core with schematic cells |
+| whole column after the trim search, dark read (mV) | within 0.8 | 0.006311 | – | – | – | met | extracted core with schematic cells |
+| whole column, bright and dark row error, of full scale (%) | at most 3 | 0.6302 | 0.8687 | 0.7917 | 0.08246 | met | extracted core with schematic cells |
 | phase margin (deg) | at least 60 | 85.58 | 87.25 | 87.36 | 84.7 | met | extracted core with schematic cells |
 | model against transistors, each die's offset (mV) | at most 0.3 | 0.0613 (die 13) | – | – | – | met | model against the extracted core with schematic cells |
 | trim logic: failed checks in its bench | at most 0 | 0 | – | – | – | met | RTL in Icarus |
@@ -116,7 +116,7 @@ is redrawn, and a 30-die sigma is itself uncertain by about 13%. The project's o
 same runs:
 
 <!-- own results: written by tools/results.py -->
-Made at commit 89e6491 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
+Made at commit 37f5bc6 on a clean clone (make test) by `signoff run signoff/rowmend.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status | from | run |
 |---|---|---|---|---|---|---|---|---|
