@@ -92,8 +92,7 @@ def dark_deck(header, netlist, code, folder, logic=False, shifts=None, pixel=Fal
     lines += [linked_cosim(inlined(RIG / name), folder).rstrip("\n") for name in rig]
     lines += [f".param code={code}"]
     if logic:
-        # PHI1X falls at the rig's t_trim_read, because switching the DAC groups kicks VBN and a read taken
-        # sooner comes out low.
+        # first read after the load
         lines += [".param t_start={t_trim_read-t_wait}", ".save " + " ".join(f"v({pin})" for pin in TRIM_PINS)]
         lines += [f".meas tran level_{pin} find v({pin}) at={{t_loaded}}" for pin in TRIM_PINS]
 

@@ -80,7 +80,7 @@ def test_a_logic_deck_reads_after_the_load_and_measures_the_pins(tmp_path, monke
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     deck = readout.dark_deck(HEADER, CELLS, 5, tmp_path, logic=True)
     assert ".param t_start={t_trim_read-t_wait}" in deck
-    assert ".param t_trim_clock=100n t_trim_edge=2n t_trim_wait=7u" in deck
+    assert re.search(r"(?m)^\.param .*\bt_trim_wait=7u\b", deck)
     assert len(re.findall(r"(?m)^\.meas tran level_trim\d find v\(trim\d\) at=\{t_loaded\}", deck)) == 6
     assert 'sim_args=["./trim_ctrl.vvp"]' in deck
     assert not re.search(r"(?m)^vdd ", deck)

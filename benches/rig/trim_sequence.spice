@@ -1,11 +1,10 @@
 * TRIM LOAD FROM POWER-UP
-* The bench sets .param code (0 to 63). Its first read's PHI1X falls at t_trim_read, t_trim_wait after the
-* last rising clk edge, because a held read recovers from the DAC groups' kick on VBN at about 1.2 us per
-* e-fold and must come within a tenth of a trim step of a settled read.
+* The bench sets .param code (0 to 63). Its first read's PHI1X falls at t_trim_read, the datasheet's trim
+* load wait after the sixth rising clk edge.
 .include power_ramp.spice
 .param t_trim_assert=1.1u t_trim_release=1.2u t_trim_shift=1.3u
-.param t_trim_clock=100n t_trim_edge=2n t_trim_wait=7u
-.param t_loaded={t_trim_shift + 7*t_trim_clock} t_trim_read={t_trim_shift + 5.5*t_trim_clock + t_trim_wait}
+.param t_trim_clock=100n t_trim_edge=2n t_trim_wait=7u t_trim_first_edge={t_trim_shift + 0.5*t_trim_clock}
+.param t_loaded={t_trim_shift + 7*t_trim_clock} t_trim_read={t_trim_first_edge + 5*t_trim_clock + t_trim_wait}
 
 * CODE BITS
 .param trim_bit5={floor(code/32) - 2*floor(code/64)}
@@ -25,7 +24,7 @@ vrst_n rst_n_src 0 pwl(0 0 {t_power} {vdd} {t_trim_assert} {vdd} {t_trim_assert 
 * Each rising edge falls in the middle of its bit, so shift_in is stable for half a period either side.
 vshift_en shift_en_src 0 pwl(0 0 {t_trim_shift} 0 {t_trim_shift + t_trim_edge} {vdd}
 + {t_trim_shift + 6.25*t_trim_clock} {vdd} {t_trim_shift + 6.25*t_trim_clock + t_trim_edge} 0)
-vclk clk_src 0 pulse(0 {vdd} {t_trim_shift + 0.5*t_trim_clock} {t_trim_edge} {t_trim_edge}
+vclk clk_src 0 pulse(0 {vdd} {t_trim_first_edge} {t_trim_edge} {t_trim_edge}
 + {0.5*t_trim_clock - t_trim_edge} {t_trim_clock} 6)
 
 * SERIAL DATA, MSB FIRST

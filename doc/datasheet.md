@@ -90,8 +90,8 @@ supply-ramp testbench bounds the current drawn from each reference meanwhile (re
 
 Switching the DAC groups kicks the bias line VBN, and VBN recovers through the bias filter. A held read
 recovers at about 1.2 us per e-fold at tt (1.0 us at ff and 1.3 us at ss), so the first dark read after
-every change of code must wait 7 us from the load's last clock edge to PHI1X falling. That keeps the read
-within a tenth of a trim step of a settled one at the trim search's 27 C and 1.8 V. The table gives the
+every change of code must wait as the trim load row gives. That keeps the read within a tenth of a trim
+step of a settled one at the trim search's 27 C and 1.8 V. The table gives the
 read against the same code's read 30 us after the load, the worst of +31 and -31 loaded from code 0 (a
 probe at commit 32fad9b on one die without mismatch, extracted core with schematic cells: the trimmed
 bench's held read with the load 20 us after power-up and PHI1X stepped from 2 to 10 us after its last
@@ -199,8 +199,8 @@ the dark read after that exposure and holds the rest within 0.2 mV of the trim s
 The column is trimmed once at 27 C and 1.8 V with HOLD high and SEL low. COL is then held at the pixel's
 dark level, so no pixel leakage is trimmed out, and a dark read gives OUT - VREFOUT, four times the column
 offset. HOLD stays high for the whole search, and the replica is reset once with XFER high before the first
-read and not under a read. Every code is loaded through trim_ctrl, and its first read's PHI1X falls 7 us
-after the load's last clock edge. The search (rowmend.trim) runs as follows:
+read and not under a read. Every code is loaded through trim_ctrl and read after the trim load's wait in
+section Operating conditions. The search (rowmend.trim) runs as follows:
 
 1. Read at code 0. A negative read sets the sign bit (TRIM5), so that the DAC raises OUT.
 2. Search the magnitude from TRIM4 down to TRIM0, keeping each bit whose read still has the sign of the
